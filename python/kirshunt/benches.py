@@ -1,0 +1,155 @@
+"""Benches of the whole macro that need a search, run once per corner and sample.
+
+Usage: python3 -m kirshunt.benches NAME [--corner C] [--seed N] [--folder DIR]
+Figures are printed as 'name = value'; progress goes to standard error.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+import resource
+
+import numpy as np
+
+from . import code, macro, trim
+from .ngspice import ROOT
+
+TRIM_TEMP, TRIM_RAIL = 27, 3.3
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def trimmed(bench, **conditions):
+    result = trim.trim(lambda current, offset, gain: bench.convert(current, offset, gain, **conditions))
+    say(f"trim: offset word {result.offset_word}, gain word {result.gain_word}, low {result.low_word}, "
+        f"high {result.high_word}, gain error {result.gain_error_pct:.3f} %, {result.conversions} conversions")
+    return result
+
+
+def convert(bench):
+    currents = [-100.0, 101.0, 499.0, 501.0, 899.0, 1100.0]
+    found = {current: bench.convert(current, 0, trim.GAIN_NOMINAL) for current in currents}
+    for current, value in found.items():
+        say(f"convert: {current:g} mA gives code {value}, ideal {code.ideal_code(current)}")
+    figure("error_lsb", max(abs(value - code.ideal_code(current)) for current, value in found.items()))
+    low, high = 101.0, 899.0
+    ideal_span = code.ideal_code(high) - code.ideal_code(low)
+    figure("slope_pct", ((found[high] - found[low]) / ideal_span - 1) * 100)
+    residual = ((found[low] - code.ideal_code(low)) + (found[high] - code.ideal_code(high))) / 2
+    figure("offset_mv", residual * code.LSB_MA * code.SHUNT_OHM)
+    codes, table = bench.codes(501.0, 0, trim.GAIN_NOMINAL, conversions=2)
+    figure("strobe_ns", code.strobe_period(table["time"], table["valid"], bench.vdd) * 1e9)
+
+
+def transfer(bench):
+    words = trimmed(bench)
+    targets = list(range(0, 512, 32)) + [511]
+    worst = 0
+    for target in targets:
+        current = code.centre_ma(target)
+        found = bench.convert(current, words.offset_word, words.gain_word)
+        say(f"transfer: {current:g} mA gives code {found}, ideal {target}")
+        worst = max(worst, abs(found - target))
+    figure("error_lsb", worst)
+    figure("offset_word", words.offset_word)
+    figure("gain_word", words.gain_word)
+
+
+def offset_at(bench, words, **conditions):
+    return trim.offset_uv(lambda current: bench.convert(current, words.offset_word, words.gain_word, **conditions))
+
+
+def trim_bench(bench):
+    words = trimmed(bench)
+    offset = offset_at(bench, words)
+    say(f"trim: signed offset {offset:.1f} uV")
+    figure("offset_uv", abs(offset))
+    figure("offset_word", words.offset_word)
+    figure("gain_word", words.gain_word)
+
+
+def drift(bench):
+    reference = dict(temp=TRIM_TEMP, vrail=TRIM_RAIL)
+    words = trimmed(bench, **reference)
+    start = offset_at(bench, words, **reference)
+    moves = []
+    for temp in (-40, 27, 85):
+        for rail in (3.0, 3.6):
+            found = offset_at(bench, words, temp=temp, vrail=rail)
+            say(f"drift: {temp} C, {rail} V: offset {found:.1f} uV, trimmed {start:.1f} uV")
+            moves.append(abs(found - start))
+    figure("offset_mv", max(moves) / 1e3)
+
+
+def gain(bench):
+    words = trimmed(bench, temp=TRIM_TEMP, vrail=TRIM_RAIL)
+    points = {}
+    for current in (100.0, 900.0):
+        target = code.ideal_code(current)
+        points[current] = trim.transition_current(
+            lambda value: bench.convert(value, words.offset_word, words.gain_word), target, current, 0.01, first_span_ma=2.0)
+        say(f"gain: step to code {target} at {points[current]:.3f} mA")
+    slope = (points[900.0] - points[100.0]) / 800.0
+    figure("error_pct", abs(slope - 1) * 100)
+
+
+def ripple(bench):
+    spread = []
+    for near in (150.0, 850.0):
+        target = code.ideal_code(near)
+        step = trim.transition_current(lambda value: bench.convert(value, 0, trim.GAIN_NOMINAL), target, near, 0.05,
+                                       first_span_ma=2.0)
+        current = step + code.LSB_MA / 2
+        quiet, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=20)
+        noisy, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=20, ripple_mv=50.0)
+        say(f"ripple: {current:.3f} mA, quiet {quiet}, rippled {noisy}")
+        spread += [noisy_code - quiet_code for noisy_code, quiet_code in zip(noisy, quiet)]
+    figure("code_lsb_rms", math.sqrt(np.mean(np.square(spread))))
+
+
+def railstep(bench):
+    edge_ns, ramp_ns = 2000.0, 600.0
+    codes, table = bench.codes(500.0, 0, trim.GAIN_NOMINAL, conversions=30, vrail=3.0, rail_step=(edge_ns, 3.6, ramp_ns))
+    final = bench.convert(500.0, 0, trim.GAIN_NOMINAL, vrail=3.6)
+    _, times = code.read_codes(table["time"], table["valid"], table["sign"],
+                               [table[f"mag{bit}"] for bit in range(7, -1, -1)], bench.vdd)
+    after = [value for value, when in zip(codes, times) if when * 1e9 >= edge_ns + ramp_ns + 1000.0]
+    if not after:
+        raise code.GarbledCode("no conversion ended later than 1 us after the rail step")
+    say(f"railstep: codes {codes}, final {final}")
+    figure("error_lsb", max(abs(value - final) for value in after))
+
+
+BENCHES = {"convert": convert, "transfer": transfer, "trim": trim_bench, "drift": drift, "gain": gain,
+           "ripple": ripple, "railstep": railstep}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kirshunt.benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 0) or None)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.folder or ROOT / "build" / "benches" / f"{args.bench}_{args.corner}")
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    bench = macro.Macro(folder / "work", args.corner, args.seed)
+    try:
+        BENCHES[args.bench](bench)
+    except (code.GarbledCode, trim.TrimError, macro.SimulationError) as error:
+        say(f"{args.bench}: {error}")
+        return 1
+    say(f"{args.bench}: {bench.runs} ngspice runs, {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started:.1f} s of ngspice CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

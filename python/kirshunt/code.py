@@ -1,0 +1,98 @@
+"""Output code of kirshunt: scaling, decoding and the waveform reader."""
+
+import math
+
+import numpy as np
+
+LSB_MA = 2.0            # one code at the shunt, in mA
+CENTRE_MA = 500.0       # sign toggle
+SHUNT_OHM = 0.1
+CODES = 512
+
+
+class GarbledCode(ValueError):
+    """A conversion gave no clean code: a bit between the rails, no strobe, or a missing vector."""
+
+
+def ideal_code(current_ma):
+    """N = clamp(floor((I - 500 mA)/2 mA) + 256, 0, 511)."""
+    return min(max(math.floor((current_ma - CENTRE_MA) / LSB_MA) + 256, 0), CODES - 1)
+
+
+def transition_ma(code):
+    """Input current at which the code steps from code - 1 to code."""
+    return CENTRE_MA + LSB_MA * (code - 256)
+
+
+def centre_ma(code):
+    return transition_ma(code) + LSB_MA / 2
+
+
+def decode(sign, magnitude):
+    """Sign-magnitude pins to the offset-binary code N."""
+    if sign not in (0, 1) or not 0 <= magnitude <= 255:
+        raise GarbledCode(f"sign {sign} and magnitude {magnitude} are no code")
+    return 256 + magnitude if sign else 255 - magnitude
+
+
+def encode(code):
+    if not 0 <= code < CODES:
+        raise GarbledCode(f"{code} is out of range")
+    return (1, code - 256) if code >= 256 else (0, 255 - code)
+
+
+def logic_level(volts, supply):
+    """1 or 0 for a sampled output; None between 20 % and 80 % of the supply."""
+    if volts >= 0.8 * supply:
+        return 1
+    if volts <= 0.2 * supply:
+        return 0
+    return None
+
+
+def read_codes(time, valid, sign, magnitude_bits, supply):
+    """Codes at the middle of each VALID pulse.
+
+    magnitude_bits lists the waveforms of MAG7 down to MAG0. A pulse that is still
+    high at the end of the record is not read, since its code may not be complete.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) < 0):
+        raise GarbledCode("the time vector is missing or not monotonic")
+    waves = [np.asarray(wave, dtype=float) for wave in (valid, sign, *magnitude_bits)]
+    if len(magnitude_bits) != 8 or any(wave.shape != time.shape for wave in waves):
+        raise GarbledCode("a code needs VALID, SIGN and eight magnitude bits on the time axis")
+    if not all(np.all(np.isfinite(wave)) for wave in waves):
+        raise GarbledCode("a waveform holds a value that is not finite")
+    high = waves[0] > supply / 2
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    rises = [index + 1 for index in edges if high[index + 1]]
+    falls = [index + 1 for index in edges if not high[index + 1]]
+    codes, times = [], []
+    for rise in rises:
+        after = [fall for fall in falls if fall > rise]
+        if not after:
+            break
+        middle = (time[rise] + time[after[0]]) / 2
+        bits = [logic_level(float(np.interp(middle, time, wave)), supply) for wave in waves[1:]]
+        if None in bits:
+            raise GarbledCode(f"an output bit sits between the rails at {middle * 1e9:.2f} ns")
+        magnitude = int("".join(map(str, bits[1:])), 2)
+        codes.append(decode(bits[0], magnitude))
+        times.append(middle)
+    return codes, times
+
+
+def strobe_period(time, valid, supply):
+    """Mean spacing of VALID's rising edges, in seconds; needs two edges."""
+    time, valid = np.asarray(time, dtype=float), np.asarray(valid, dtype=float)
+    high = valid > supply / 2
+    rises = [index for index in np.flatnonzero(np.diff(high.astype(int))) if high[index + 1]]
+    if len(rises) < 2:
+        raise GarbledCode("VALID rose fewer than two times")
+    crossings = []
+    for index in rises:
+        low_value, high_value = valid[index] - supply / 2, valid[index + 1] - supply / 2
+        share = -low_value / (high_value - low_value)
+        crossings.append(time[index] + share * (time[index + 1] - time[index]))
+    return float(np.mean(np.diff(crossings)))

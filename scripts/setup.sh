@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Installs what the project needs beyond the chip tools of the machine image.
+set -euo pipefail
+
+missing=()
+for tool in ngspice iverilog yosys signoff; do
+    command -v "$tool" >/dev/null || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+    echo "setup: the machine lacks ${missing[*]}, which the project runs but cannot install" >&2
+    exit 1
+fi
+
+if ! command -v make >/dev/null || ! command -v patch >/dev/null; then
+    apt-get update -qq
+    apt-get install -y -qq make patch
+fi
+
+python3 -m pip install --quiet --disable-pip-version-check -r "$(dirname "$0")/../requirements.txt"

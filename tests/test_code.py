@@ -1,0 +1,98 @@
+import numpy as np
+import pytest
+
+from kirshunt import code
+
+
+def test_ideal_code_scaling():
+    assert code.ideal_code(500.0) == 256
+    assert code.ideal_code(499.999) == 255
+    assert code.ideal_code(150.0) == 81
+    assert code.ideal_code(149.99) == 80
+    assert code.ideal_code(850.0) == 431
+    assert code.ideal_code(-100.0) == 0
+    assert code.ideal_code(1100.0) == 511
+    assert code.transition_ma(81) == 150.0
+    assert code.centre_ma(0) == -11.0
+    assert code.centre_ma(511) == 1011.0
+
+
+def test_sign_magnitude_both_ways():
+    assert code.decode(1, 0) == 256
+    assert code.decode(0, 0) == 255
+    assert code.decode(0, 174) == 81
+    assert code.decode(1, 175) == 431
+    for value in (0, 81, 255, 256, 431, 511):
+        assert code.decode(*code.encode(value)) == value
+    with pytest.raises(code.GarbledCode):
+        code.decode(2, 0)
+    with pytest.raises(code.GarbledCode):
+        code.decode(1, 256)
+
+
+def waves(codes, supply=1.2, period=200e-9, points=4000, first=190e-9):
+    """Pins of a converter that shows each code while VALID is high for 12.5 ns."""
+    time = np.linspace(0, first + period * len(codes), points)
+    valid = np.zeros_like(time)
+    sign = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(8)]
+    for index, value in enumerate(codes):
+        start = first + index * period
+        window = (time >= start) & (time < start + 12.5e-9)
+        after = time >= start
+        valid[window] = supply
+        level_sign, magnitude = code.encode(value)
+        sign[after] = supply * level_sign
+        for bit in range(8):
+            bits[bit][after] = supply * ((magnitude >> (7 - bit)) & 1)
+    return time, valid, sign, bits
+
+
+def test_read_codes_known_sequence():
+    time, valid, sign, bits = waves([81, 431, 256, 255, 0, 511])
+    found, times = code.read_codes(time, valid, sign, bits, 1.2)
+    assert found == [81, 431, 256, 255, 0, 511]
+    assert times[1] - times[0] == pytest.approx(200e-9, rel=0.01)
+
+
+def test_read_codes_swapped_bit_order_differs():
+    time, valid, sign, bits = waves([1, 254])
+    found, _ = code.read_codes(time, valid, sign, bits[::-1], 1.2)
+    assert found != [1, 254]
+
+
+def test_read_codes_rejects_mid_rail_bit():
+    time, valid, sign, bits = waves([300])
+    bits[3][:] = 0.6
+    with pytest.raises(code.GarbledCode):
+        code.read_codes(time, valid, sign, bits, 1.2)
+
+
+def test_read_codes_rejects_missing_bit_and_bad_time():
+    time, valid, sign, bits = waves([300])
+    with pytest.raises(code.GarbledCode):
+        code.read_codes(time, valid, sign, bits[:7], 1.2)
+    with pytest.raises(code.GarbledCode):
+        code.read_codes(time[::-1], valid, sign, bits, 1.2)
+    broken = valid.copy()
+    broken[10] = np.nan
+    with pytest.raises(code.GarbledCode):
+        code.read_codes(time, broken, sign, bits, 1.2)
+
+
+def test_unfinished_strobe_is_not_read():
+    time, valid, sign, bits = waves([300, 301])
+    cut = time < time[-1] - 5e-9
+    valid[-3:] = 1.2
+    found, _ = code.read_codes(time, valid, sign, bits, 1.2)
+    assert found[:2] == [300, 301] and len(found) == 2
+
+
+def test_strobe_period_factor_of_two():
+    time, valid, _, _ = waves([1, 2, 3])
+    assert code.strobe_period(time, valid, 1.2) == pytest.approx(200e-9, rel=0.01)
+    time, valid, _, _ = waves([1, 2, 3], period=400e-9)
+    assert code.strobe_period(time, valid, 1.2) == pytest.approx(400e-9, rel=0.01)
+    time, valid, _, _ = waves([1])
+    with pytest.raises(code.GarbledCode):
+        code.strobe_period(time, valid, 1.2)
