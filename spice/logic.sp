@@ -12,10 +12,12 @@ asar [d_clk d_rst_n d_comp] [d_sample d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 
 .model logic_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/kirshunt_sar.vvp"] delay=10p
 
 * OUTPUT BRIDGES
-aout [d_sample d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_sign d_mag7 d_mag6 d_mag5 d_mag4 d_mag3 d_mag2 d_mag1 d_mag0 d_valid] [a_sample a_dp8 a_dp7 a_dp6 a_dp5 a_dp4 a_dp3 a_dp2 a_dp1 a_dp0 a_dn8 a_dn7 a_dn6 a_dn5 a_dn4 a_dn3 a_dn2 a_dn1 a_dn0 a_sign a_mag7 a_mag6 a_mag5 a_mag4 a_mag3 a_mag2 a_mag1 a_mag0 a_valid] logic_out
+aout [d_sample d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_sign d_mag7 d_mag6 d_mag5 d_mag4 d_mag3 d_mag2 d_mag1 d_mag0 d_valid] [a_sample a_dp8 a_dp7 a_dp6 a_dp5 a_dp4 a_dp3 a_dp2 a_dp1 a_dp0 a_dn8 a_dn7 a_dn6 a_dn5 a_dn4 a_dn3 a_dn2 a_dn1 a_dn0 SIGN MAG7 MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VALID] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f
 
 * OUTPUT BUFFERS
+* Only the outputs that reach analog blocks are buffered at transistor level. The code and
+* VALID pins leave the macro from the bridges, to keep the whole-macro runs short.
 xbuf_sample SAMPLE a_sample AVDD AVSS sg13g2_buf_1
 xbuf_dp8 DP8 a_dp8 AVDD AVSS sg13g2_buf_1
 xbuf_dp7 DP7 a_dp7 AVDD AVSS sg13g2_buf_1
@@ -35,15 +37,5 @@ xbuf_dn3 DN3 a_dn3 AVDD AVSS sg13g2_buf_1
 xbuf_dn2 DN2 a_dn2 AVDD AVSS sg13g2_buf_1
 xbuf_dn1 DN1 a_dn1 AVDD AVSS sg13g2_buf_1
 xbuf_dn0 DN0 a_dn0 AVDD AVSS sg13g2_buf_1
-xbuf_sign SIGN a_sign AVDD AVSS sg13g2_buf_1
-xbuf_mag7 MAG7 a_mag7 AVDD AVSS sg13g2_buf_1
-xbuf_mag6 MAG6 a_mag6 AVDD AVSS sg13g2_buf_1
-xbuf_mag5 MAG5 a_mag5 AVDD AVSS sg13g2_buf_1
-xbuf_mag4 MAG4 a_mag4 AVDD AVSS sg13g2_buf_1
-xbuf_mag3 MAG3 a_mag3 AVDD AVSS sg13g2_buf_1
-xbuf_mag2 MAG2 a_mag2 AVDD AVSS sg13g2_buf_1
-xbuf_mag1 MAG1 a_mag1 AVDD AVSS sg13g2_buf_1
-xbuf_mag0 MAG0 a_mag0 AVDD AVSS sg13g2_buf_1
-xbuf_valid VALID a_valid AVDD AVSS sg13g2_buf_1
 
 .ends logic

@@ -30,7 +30,7 @@ def test_trim_cancels_known_errors(offset_uv, gain_pct):
     residual_offset = converter.shunt_uv(500.0, result.offset_word, result.gain_word)
     assert abs(residual_gain) * 100 <= 0.2
     assert abs(residual_offset) <= 100
-    assert result.conversions <= 45
+    assert result.conversions <= 16
 
 
 def test_trim_direction_of_gain_word():
@@ -43,7 +43,7 @@ def test_trim_direction_of_gain_word():
 def test_estimate_a_word_off_still_converges():
     converter = Linear(1000, 0.5)
     exact = trim.transition_word(converter, 150.0, 81, 16, 0)
-    for estimate in (exact - 5, exact + 5, exact - 13, exact + 13):
+    for estimate in (exact - 1, exact + 1, exact - 5, exact + 5, exact - 13, exact + 13, exact - 40):
         assert trim.transition_word(converter, 150.0, 81, 16, estimate) == exact
 
 
@@ -63,7 +63,7 @@ def test_offset_pins():
 def test_offset_bisection_signs():
     for offset in (120.0, -120.0, 2500.0, -2500.0):
         converter = Linear(offset, 0)
-        found = trim.offset_uv(lambda current: converter(current, 0, 16))
+        found = trim.offset_uv(lambda current: int(converter(current, 0, 16) >= 256))
         assert found == pytest.approx(-offset, abs=10)
 
 

@@ -63,8 +63,16 @@ def transfer(bench):
     figure("gain_word", words.gain_word)
 
 
-def offset_at(bench, words, **conditions):
-    return trim.offset_uv(lambda current: bench.convert(current, words.offset_word, words.gain_word, **conditions))
+def offset_at(bench, words, first_span_uv=300.0, resolution_uv=10.0, **conditions):
+    return trim.offset_uv(lambda current: bench.sign(current, words.offset_word, words.gain_word, **conditions),
+                          resolution_uv, first_span_uv)
+
+
+def step_near(bench, convert_at, target, near_ma, resolution_ma):
+    """Current at which the code steps up to target, placed first by one conversion near it."""
+    found = convert_at(near_ma)
+    guess = near_ma + code.LSB_MA * (target - found) - code.LSB_MA / 2
+    return trim.transition_current(convert_at, target, guess, resolution_ma, first_span_ma=code.LSB_MA)
 
 
 def trim_bench(bench):
@@ -79,11 +87,11 @@ def trim_bench(bench):
 def drift(bench):
     reference = dict(temp=TRIM_TEMP, vrail=TRIM_RAIL)
     words = trimmed(bench, **reference)
-    start = offset_at(bench, words, **reference)
+    start = offset_at(bench, words, resolution_uv=20.0, **reference)
     moves = []
     for temp in (-40, 27, 85):
         for rail in (3.0, 3.6):
-            found = offset_at(bench, words, temp=temp, vrail=rail)
+            found = offset_at(bench, words, first_span_uv=1000.0, resolution_uv=20.0, temp=temp, vrail=rail)
             say(f"drift: {temp} C, {rail} V: offset {found:.1f} uV, trimmed {start:.1f} uV")
             moves.append(abs(found - start))
     figure("offset_mv", max(moves) / 1e3)
@@ -94,36 +102,40 @@ def gain(bench):
     points = {}
     for current in (100.0, 900.0):
         target = code.ideal_code(current)
-        points[current] = trim.transition_current(
-            lambda value: bench.convert(value, words.offset_word, words.gain_word), target, current, 0.01, first_span_ma=2.0)
+        points[current] = step_near(bench, lambda value: bench.convert(value, words.offset_word, words.gain_word),
+                                    target, current, 0.05)
         say(f"gain: step to code {target} at {points[current]:.3f} mA")
     slope = (points[900.0] - points[100.0]) / 800.0
     figure("error_pct", abs(slope - 1) * 100)
 
 
 def ripple(bench):
+    """Codes under a 50 mVpp, 1 MHz ripple on AVDD against the code without it.
+
+    At 5 MS/s a 1 MHz ripple repeats its phase every five conversions, so ten
+    conversions see every phase twice. Without ripple a DC input gives one code.
+    """
     spread = []
     for near in (150.0, 850.0):
         target = code.ideal_code(near)
-        step = trim.transition_current(lambda value: bench.convert(value, 0, trim.GAIN_NOMINAL), target, near, 0.05,
-                                       first_span_ma=2.0)
+        step = step_near(bench, lambda value: bench.convert(value, 0, trim.GAIN_NOMINAL), target, near, 0.25)
         current = step + code.LSB_MA / 2
-        quiet, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=20)
-        noisy, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=20, ripple_mv=50.0)
+        quiet = bench.convert(current, 0, trim.GAIN_NOMINAL)
+        noisy, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=10, ripple_mv=50.0)
         say(f"ripple: {current:.3f} mA, quiet {quiet}, rippled {noisy}")
-        spread += [noisy_code - quiet_code for noisy_code, quiet_code in zip(noisy, quiet)]
+        spread += [value - quiet for value in noisy]
     figure("code_lsb_rms", math.sqrt(np.mean(np.square(spread))))
 
 
 def railstep(bench):
-    edge_ns, ramp_ns = 2000.0, 600.0
-    codes, table = bench.codes(500.0, 0, trim.GAIN_NOMINAL, conversions=30, vrail=3.0, rail_step=(edge_ns, 3.6, ramp_ns))
+    edge_ns, ramp_ns, conversions = 600.0, 600.0, 16
+    codes, table = bench.codes(500.0, 0, trim.GAIN_NOMINAL, conversions=conversions, vrail=3.0, rail_step=(edge_ns, 3.6, ramp_ns))
     final = bench.convert(500.0, 0, trim.GAIN_NOMINAL, vrail=3.6)
     _, times = code.read_codes(table["time"], table["valid"], table["sign"],
                                [table[f"mag{bit}"] for bit in range(7, -1, -1)], bench.vdd)
     after = [value for value, when in zip(codes, times) if when * 1e9 >= edge_ns + ramp_ns + 1000.0]
-    if not after:
-        raise code.GarbledCode("no conversion ended later than 1 us after the rail step")
+    if len(after) < 3:
+        raise code.GarbledCode("fewer than three conversions ended later than 1 us after the rail step")
     say(f"railstep: codes {codes}, final {final}")
     figure("error_lsb", max(abs(value - final) for value in after))
 

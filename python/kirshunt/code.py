@@ -96,3 +96,16 @@ def strobe_period(time, valid, supply):
         share = -low_value / (high_value - low_value)
         crossings.append(time[index] + share * (time[index + 1] - time[index]))
     return float(np.mean(np.diff(crossings)))
+
+
+def first_decision(time, plus_msb, minus_msb, when, supply):
+    """Sign decision from the split-MSB halves sampled at VREF: the side that was higher has switched its half down."""
+    time = np.asarray(time, dtype=float)
+    if len(time) < 2 or when > time[-1] or when < time[0]:
+        raise GarbledCode("the record does not reach the sign decision")
+    levels = [logic_level(float(np.interp(when, time, np.asarray(wave, dtype=float))), supply) for wave in (plus_msb, minus_msb)]
+    if levels == [0, 1]:
+        return 1
+    if levels == [1, 0]:
+        return 0
+    raise GarbledCode(f"the split-MSB controls read {levels} after the sign decision")

@@ -3,13 +3,17 @@
 import os
 import pathlib
 import re
+import sys
+import time
 
 from . import code, ngspice, trim
 from .ngspice import ROOT, SimulationError
 
 CYCLE_NS = 12.5
 CONVERSION_CYCLES = 16
-RELEASE_NS = 3.0           # reset lifts between rising edge 0 and the falling edge after it
+RELEASE_NS = 9.0           # reset lifts while the clock is low, as the logic expects
+FIRST_EDGE_NS = 18.75      # first falling edge after the release: cycle 0
+SIGN_READ_NS = FIRST_EDGE_NS + 5 * CYCLE_NS + 3.0   # DP8 or DN8 has fallen after the sign decision
 OUTPUTS = ["valid", "sign", *(f"mag{bit}" for bit in range(7, -1, -1))]
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
 
@@ -66,12 +70,13 @@ class Macro:
         self.guess = ""
 
     def deck(self, current_ma, offset_word, gain_word, conversions=1, vrail=None, vdd=None, temp=None, ripple_mv=0.0,
-             rail_step=None, sine=None):
+             rail_step=None, sine=None, sign_only=False):
         vdd = self.vdd if vdd is None else vdd
         offset_bits = trim.offset_pins(offset_word)
         if not 0 <= gain_word <= 31:
             raise trim.TrimError(f"gain word {gain_word} is out of range")
-        stop_ns = RELEASE_NS + CYCLE_NS * (1 + CONVERSION_CYCLES * conversions) - 4
+        stop_ns = FIRST_EDGE_NS + CYCLE_NS * CONVERSION_CYCLES * conversions - 4 if not sign_only else SIGN_READ_NS + 0.5
+        outputs = ["xdut.dp8", "xdut.dn8"] if sign_only else OUTPUTS
         cells = ngspice.pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         lines = ["* kirshunt conversion", self.header, f".include {cells}", self.cells, self.top]
         lines += [f".param vdd={vdd}"] + ([f".param vrail={vrail}"] if vrail is not None else [])
@@ -111,19 +116,26 @@ class Macro:
         lines += [".option rshunt=1e12",
                   *(f".ic v(xdut.xdac.xboot_{side}.{node})={{0.6 + vdd}}" for side in "pn" for node in ("gate", "ctop")),
                   self.guess]
-        lines += [".save " + " ".join(f"v({name})" for name in OUTPUTS),
-                  ".control", f"tran 50p {stop_ns:.6g}n", "wrnodev solution.ic",
-                  "wrdata codes.txt " + " ".join(f"v({name})" for name in OUTPUTS), ".endc", ".end"]
+        lines += [".save " + " ".join(f"v({name})" for name in outputs),
+                  ".control", f"tran 1n {stop_ns:.6g}n", "wrnodev solution.ic",
+                  "wrdata codes.txt " + " ".join(f"v({name})" for name in outputs), ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def codes(self, current_ma, offset_word, gain_word, conversions=1, **conditions):
+    def simulate(self, deck, tracking=True):
         self.runs += 1
-        deck = self.deck(current_ma, offset_word, gain_word, conversions, **conditions)
         (self.folder / "codes.txt").unlink(missing_ok=True)
+        started = time.monotonic()
         ngspice.run(deck, self.folder, "convert")
+        inputs = " ".join(re.findall(r"(?m)^\.param ishunt=(\S+)", deck))
+        print(f"run {self.runs}: ishunt {inputs} A, {time.monotonic() - started:.1f} s", file=sys.stderr, flush=True)
+        if self.guess and not tracking:
+            return
         solution = (self.folder / "solution.ic").read_text().splitlines()
         self.guess = "\n".join(line.replace(".ic ", ".nodeset ", 1) for line in solution
                                if line.startswith(".ic ") and "#" not in line)
+
+    def codes(self, current_ma, offset_word, gain_word, conversions=1, **conditions):
+        self.simulate(self.deck(current_ma, offset_word, gain_word, conversions, **conditions))
         table = ngspice.read_table(self.folder / "codes.txt", OUTPUTS)
         vdd = conditions.get("vdd") or self.vdd
         found, _ = code.read_codes(table["time"], table["valid"], table["sign"], [table[f"mag{bit}"] for bit in range(7, -1, -1)], vdd)
@@ -133,3 +145,10 @@ class Macro:
 
     def convert(self, current_ma, offset_word, gain_word, **conditions):
         return self.codes(current_ma, offset_word, gain_word, 1, **conditions)[0][0]
+
+    def sign(self, current_ma, offset_word, gain_word, **conditions):
+        """The first decision of a conversion alone, read from the split-MSB switching: 1 when the code is 256 or more."""
+        self.simulate(self.deck(current_ma, offset_word, gain_word, sign_only=True, **conditions), tracking=False)
+        table = ngspice.read_table(self.folder / "codes.txt", ["dp8", "dn8"])
+        return code.first_decision(table["time"], table["dp8"], table["dn8"], SIGN_READ_NS * 1e-9,
+                                   conditions.get("vdd") or self.vdd)

@@ -8,6 +8,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "kirshunt.limits.toml"
+CONFIG = ROOT / "signoff" / "kirshunt.toml"
 MODEL_FOLDER = "ihp-sg13g2/libs.tech/ngspice/models"
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|Timestep too small|"
@@ -43,7 +44,8 @@ def header(corner_name, seed=None, temp=None):
                 "CAP": f"cap_{corner.get('cap', 'typ')}{end}", "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}",
                 "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
-    lines += [f".option seed={seed or 1}", f".temp {corner['temp'] if temp is None else temp}", f".param vdd={corner['vdd']}"]
+    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+    lines += [f".option seed={seed or 1} {options}".rstrip(), f".temp {corner['temp'] if temp is None else temp}", f".param vdd={corner['vdd']}"]
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
 

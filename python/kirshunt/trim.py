@@ -11,6 +11,7 @@ OFFSET_STEP_UV = 100.0               # one offset word at the shunt
 GAIN_STEP_PCT = 0.25
 GAIN_NOMINAL = 16
 SPAN = 4                             # words either side of the estimate
+REPEAT_STEPS = 2                     # a larger gain step is followed by a second search
 
 
 class TrimError(RuntimeError):
@@ -52,12 +53,28 @@ class Counter:
         return found
 
 
-def transition_word(convert, current_ma, target, gain_word, estimate):
+def transition_word(convert, current_ma, target, gain_word, estimate, walk=2):
     """Smallest offset word that lifts the code at current_ma to target or above.
 
-    The code rises with the word. The search starts from estimate +- SPAN and moves
-    the bracket outward, SPAN words at a time, where the estimate was off.
+    The code rises with the word. A good estimate is off by a word or two, so the
+    search first walks from it a word at a time; past walk words it brackets the
+    transition SPAN words either side and bisects, moving the bracket outward where
+    the estimate was far off.
     """
+    word = min(max(estimate, -127), 127)
+    above = convert(current_ma, word, gain_word) >= target
+    for _ in range(walk):
+        neighbour = word - 1 if above else word + 1
+        if not -127 <= neighbour <= 127:
+            break
+        neighbour_above = convert(current_ma, neighbour, gain_word) >= target
+        if neighbour_above != above:
+            return word if above else neighbour
+        word = neighbour
+    return _bracketed(convert, current_ma, target, gain_word, word)
+
+
+def _bracketed(convert, current_ma, target, gain_word, estimate):
     low, high = max(estimate - SPAN, -127), min(estimate + SPAN, 127)
     while convert(current_ma, low, gain_word) >= target:
         if low == -127:
@@ -85,8 +102,9 @@ def trim(convert):
     counted = Counter(convert)
     gain_word = GAIN_NOMINAL
     first_error_pct = None
-    low_estimate = half_up(2 * (LOW_CODE - 0.5 - counted(LOW_MA, 0, gain_word)))
-    high_estimate = half_up(2 * (HIGH_CODE - 0.5 - counted(HIGH_MA, 0, gain_word)))
+    # A code c at word 0 puts the transition between 2 (target - c - 1) and 2 (target - c) words.
+    low_estimate = 2 * (LOW_CODE - counted(LOW_MA, 0, gain_word)) - 1
+    high_estimate = 2 * (HIGH_CODE - counted(HIGH_MA, 0, gain_word)) - 1
     for attempt in range(2):
         low_word = transition_word(counted, LOW_MA, LOW_CODE, gain_word, low_estimate)
         high_word = transition_word(counted, HIGH_MA, HIGH_CODE, gain_word, high_estimate)
@@ -95,7 +113,12 @@ def trim(convert):
         first_error_pct = gain_error_pct if first_error_pct is None else first_error_pct
         step = half_up(gain_error_pct / GAIN_STEP_PCT)
         new_gain = min(max(gain_word - step, 0), 31)
-        if attempt or new_gain == gain_word:
+        # The offset word is the mean of the two, which a gain step about the sign toggle leaves
+        # alone; only a large step, whose pivot error could show, is searched again.
+        if attempt:
+            break
+        if abs(new_gain - gain_word) <= REPEAT_STEPS:
+            gain_word = new_gain
             break
         moved = (new_gain - gain_word) * GAIN_STEP_PCT / 100 * (code.CENTRE_MA - LOW_MA) / code.LSB_MA * 2
         low_estimate, high_estimate = half_up(low_word + moved), half_up(high_word - moved)
@@ -129,8 +152,8 @@ def transition_current(convert_at, target, near_ma, resolution_ma, first_span_ma
     return (low + high) / 2
 
 
-def offset_uv(convert_at, resolution_uv=10.0):
-    """Shunt voltage of the sign toggle less 50 mV, in uV (signed)."""
-    step_ma = resolution_uv / code.SHUNT_OHM / 1e3
-    found = transition_current(convert_at, 256, code.CENTRE_MA, step_ma)
+def offset_uv(sign_at, resolution_uv=10.0, first_span_uv=300.0):
+    """Shunt voltage of the sign toggle less 50 mV, in uV (signed). sign_at(current_ma) is 1 for codes of 256 and up."""
+    per_ma = code.SHUNT_OHM * 1e3
+    found = transition_current(sign_at, 1, code.CENTRE_MA, resolution_uv / per_ma, first_span_uv / per_ma)
     return (found - code.CENTRE_MA) * code.SHUNT_OHM * 1e3

@@ -1,4 +1,4 @@
-amp differential and common-mode loop gains by Tian's method
+kirshunt amplifier and divider loop gains by Tian's method
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -14,7 +14,45 @@ amp differential and common-mode loop gains by Tian's method
 .param inject=0 dm=1 track=1
 .options reltol=1e-4 method=gear
 
-* SUPPLIES AND REFERENCES
+* The deck holds three independent front ends that share only ground. Two copies (nodes div1*,
+* div2*) serve the divider loop and one with the converter load serves the amplifier loops.
+* Offset trim at zero and gain trim at its nominal word 16 in every copy.
+
+* DIVIDER LOOP, VOLTAGE INJECTION
+* The loop is cut at the sink gates. Two identical copies take the voltage and the current
+* injection in one AC run, so the result does not depend on plot names.
+vdiv1rail div1rail 0 {vrail}
+rdiv1shunt div1rail div1shn 0.1
+idiv1load div1shn 0 0.5
+vdiv1cm div1cmsrc 0 0.6
+rdiv1cm div1cmsrc div1cm 1k
+vdiv1avdd div1avdd 0 {vdd}
+idiv1bias 0 div1ibias 10u
+xdiv1amp div1sump div1sumn div1outp div1outn div1cm div1ibias 0 0 0 0 0 0 0 0 div1avdd 0 amp
+xdiv1gainp div1sump div1outn 0 0 0 0 div1avdd div1rail div1avdd 0 gainnet
+xdiv1gainn div1sumn div1outp 0 0 0 0 div1avdd div1rail div1avdd 0 gainnet
+xdiv1divider div1rail div1shn div1sump div1sumn div1sinkg div1cm 0 divider
+xdiv1cmamp div1rail div1sump div1sumn div1cm div1sinkgamp 0 cmamp
+vdiv1break div1sinkgamp div1sinkg dc 0 ac 1
+idiv1inject 0 div1sinkg dc 0 ac 0
+
+* DIVIDER LOOP, CURRENT INJECTION
+vdiv2rail div2rail 0 {vrail}
+rdiv2shunt div2rail div2shn 0.1
+idiv2load div2shn 0 0.5
+vdiv2cm div2cmsrc 0 0.6
+rdiv2cm div2cmsrc div2cm 1k
+vdiv2avdd div2avdd 0 {vdd}
+idiv2bias 0 div2ibias 10u
+xdiv2amp div2sump div2sumn div2outp div2outn div2cm div2ibias 0 0 0 0 0 0 0 0 div2avdd 0 amp
+xdiv2gainp div2sump div2outn 0 0 0 0 div2avdd div2rail div2avdd 0 gainnet
+xdiv2gainn div2sumn div2outp 0 0 0 0 div2avdd div2rail div2avdd 0 gainnet
+xdiv2divider div2rail div2shn div2sump div2sumn div2sinkg div2cm 0 divider
+xdiv2cmamp div2rail div2sump div2sumn div2cm div2sinkgamp 0 cmamp
+vdiv2break div2sinkgamp div2sinkg dc 0 ac 0
+idiv2inject 0 div2sinkg dc 0 ac 1
+
+* AMPLIFIER LOOPS, SUPPLIES AND REFERENCES
 vavdd AVDD 0 {vdd}
 vrail VRAIL 0 {vrail}
 vvcm VCM 0 0.6
@@ -68,15 +106,66 @@ ishunt_n 0 xamp.sensen DC 0 AC {inject*(1-dm)}
 
 .control
 set num_threads=1
-set pm_diff = 999
-set pm_cmfb = 999
-set ugf_track = 0
 
+* OPERATING POINT
+* The op falls back to a transient op when stepping fails, so both front ends are checked here.
 op
+set divok = 0
+if (v(div1sump) gt 0.5) & (v(div1sump) lt 0.7) & (v(div1sinkg) gt 0.5) & (v(div1sinkg) lt 2)
+  set divok = 1
+end
+echo "divider operating point (V): summing nodes $&v(div1sump) $&v(div1sumn), sink gate $&v(div1sinkg)"
+set ampok = 1
 let vcm_out = (v(AOP) + v(AON))/2
 if abs(vcm_out - 0.6) > 0.05
   echo "operating point failed, output common mode $&vcm_out V"
+  set ampok = 0
+end
+
+* DIVIDER LOOP
+ac dec 40 10 1g
+
+* return ratio from the two injections
+let divv1 = v(div1sinkgamp)
+let divi1 = -vdiv1break#branch
+let divv2 = v(div2sinkgamp)
+let divi2 = -vdiv2break#branch
+let divloop = 1 / (2 * (divi1 * divv2 - divv1 * divi2) + divv1 + divi2) - 1
+let divgain = db(divloop)
+let divphase = 180 + cph(divloop) * 180 / pi
+
+* phase margin at the first 0 dB crossing, interpolated
+let divpm = 0
+let divfc = 0
+let divn = length(divgain)
+let divk = 1
+while divk lt divn
+  if divgain[divk - 1] gt 0
+    if divgain[divk] le 0
+      let divfrac = divgain[divk - 1] / (divgain[divk - 1] - divgain[divk])
+      let divpm = divphase[divk - 1] + divfrac * (divphase[divk] - divphase[divk - 1])
+      let divfc = frequency[divk - 1] + divfrac * (frequency[divk] - frequency[divk - 1])
+      let divk = divn
+    end
+  end
+  let divk = divk + 1
+end
+let divdc = divgain[0]
+echo "divider loop: dc gain $&divdc dB, crossover $&divfc Hz"
+
+* A failed operating point reads as zero margin. The figure is kept as a variable because
+* the amplifier runs below change the current plot.
+let divmargin = divpm * $divok
+set pm_divider = $&divmargin
+
+* AMPLIFIER LOOPS
+* Worst margins over tracking and converting loads. A failed operating point reads as -999.
+set pm_diff = 999
+set pm_cmfb = 999
+set ugf_track = 0
+if $ampok = 0
   set pm_diff = -999
+  set pm_cmfb = -999
 end
 
 foreach track 1 0
@@ -139,9 +228,11 @@ foreach track 1 0
   end
 end
 
+* FIGURES
 let ugf_mhz = $ugf_track/1e6
 echo "pm_diff_deg = $pm_diff"
 echo "pm_cmfb_deg = $pm_cmfb"
+echo "pm_divider_deg = $pm_divider"
 echo "ugf_diff_mhz = $&ugf_mhz"
 .endc
 .end
