@@ -12,7 +12,8 @@ kirshunt power while converting at 500 mA, gate-level logic
 .include ../spice/comparator.sp
 .include ../spice/kirshunt.sp
 .include ../build/logic_gates.sp
-.options reltol=1e-4 method=gear
+* Keep reltol at the ngspice default. At 1e-4 the gate-level logic leaves no way to the operating point.
+.options method=gear
 .param vdd=1.2 vrail=3.3
 .csparam vdd_c={vdd}
 
@@ -62,9 +63,8 @@ xdut pin_shp pin_shn pin_vrail pin_avdd 0 pin_ibias pin_vref pin_vcm clk rst_n
 
 * OPERATING POINT
 * The bootstrap capacitors and the top plates float in DC, so every node gets a 1 TOhm shunt
-* and the bootstrapped gates start lifted. At reltol=1e-4 the gate-level logic leaves gmin
-* and source stepping and the transient fallback all failing, so the front-end loops get a
-* guess taken from the tt operating point.
+* and the bootstrapped gates start lifted. The front-end loops get a guess from the tt
+* operating point.
 .option rshunt=1e12
 .ic v(xdut.xdac.xboot_p.gate)={0.6+vdd} v(xdut.xdac.xboot_p.ctop)={0.6+vdd}
 .ic v(xdut.xdac.xboot_n.gate)={0.6+vdd} v(xdut.xdac.xboot_n.ctop)={0.6+vdd}

@@ -41,7 +41,10 @@ xwire_outn OUTN 0 cparasitic c=20f
 * 56.25 ns of tracking every 2 us, the arrays reconnecting at 2.44375 us, 4.44375 us and 6.44375 us.
 * The run starts in tracking because the top plates float in hold and leave no operating point.
 * The first hold charges the bootstrap capacitors.
-vsample SAMPLE_SRC 0 PULSE({vdd} 0 0.5u 100p 100p 1.94365u 2u)
+* SAMPLE is written out as a PWL. The same edges as a periodic PULSE stopped the run with a too
+* small timestep at the second reconnect (4.44375 us).
+vsample SAMPLE_SRC 0 PWL(0 {vdd} 0.5u {vdd} 0.5001u 0 2.44375u 0 2.44385u {vdd} 2.5u {vdd} 2.5001u 0
++ 4.44375u 0 4.44385u {vdd} 4.5u {vdd} 4.5001u 0 6.44375u 0 6.44385u {vdd})
 xbuf SAMPLE SAMPLE_SRC AVDD 0 sg13g2_buf_1
 
 * CONVERTER

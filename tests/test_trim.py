@@ -6,14 +6,14 @@ from kirshunt import code, trim
 
 
 class Linear:
-    """A converter with a known offset (uV at the shunt) and gain error (%), trim acting as designed."""
+    """A converter with a known offset (uV at the shunt) and gain error (%), and a trim step of step_uv."""
 
-    def __init__(self, offset_uv, gain_pct):
-        self.offset_uv, self.gain_pct, self.calls = offset_uv, gain_pct, 0
+    def __init__(self, offset_uv, gain_pct, step_uv=100.0):
+        self.offset_uv, self.gain_pct, self.step_uv, self.calls = offset_uv, gain_pct, step_uv, 0
 
     def shunt_uv(self, current_ma, offset_word, gain_word):
         gain = (1 + self.gain_pct / 100) * (1 + (gain_word - 16) * 0.0025)
-        return (current_ma - 500.0) * 100 * gain + self.offset_uv + offset_word * 100
+        return (current_ma - 500.0) * 100 * gain + self.offset_uv + offset_word * self.step_uv
 
     def __call__(self, current_ma, offset_word, gain_word):
         self.calls += 1
@@ -75,3 +75,11 @@ def test_transition_current_missing_step_fails():
 def test_garbled_converter_output_fails():
     with pytest.raises(code.GarbledCode):
         trim.trim(lambda current, offset, gain: 600)
+
+
+@pytest.mark.parametrize("step_uv", [90.0, 110.0])
+def test_trim_step_off_nominal(step_uv):
+    converter = Linear(-4300, 0.6, step_uv)
+    result = trim.trim(converter)
+    assert abs(converter.shunt_uv(500.0, result.offset_word, result.gain_word)) <= step_uv
+    assert result.conversions <= 16

@@ -113,17 +113,18 @@ def ripple(bench):
     """Codes under a 50 mVpp, 1 MHz ripple on AVDD against the code without it.
 
     At 5 MS/s a 1 MHz ripple repeats its phase every five conversions, so ten
-    conversions see every phase twice. Without ripple a DC input gives one code.
+    conversions see every phase twice. Both runs start from the same operating point,
+    so they are compared conversion by conversion.
     """
     spread = []
     for near in (150.0, 850.0):
         target = code.ideal_code(near)
         step = step_near(bench, lambda value: bench.convert(value, 0, trim.GAIN_NOMINAL), target, near, 0.25)
         current = step + code.LSB_MA / 2
-        quiet = bench.convert(current, 0, trim.GAIN_NOMINAL)
+        quiet, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=10)
         noisy, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=10, ripple_mv=50.0)
         say(f"ripple: {current:.3f} mA, quiet {quiet}, rippled {noisy}")
-        spread += [value - quiet for value in noisy]
+        spread += [value - still for value, still in zip(noisy, quiet)]
     figure("code_lsb_rms", math.sqrt(np.mean(np.square(spread))))
 
 

@@ -125,7 +125,15 @@ class Macro:
         self.runs += 1
         (self.folder / "codes.txt").unlink(missing_ok=True)
         started = time.monotonic()
-        ngspice.run(deck, self.folder, "convert")
+        try:
+            ngspice.run(deck, self.folder, "convert")
+        except SimulationError:
+            if not self.guess or self.guess not in deck:
+                raise
+            # A guess from other conditions can lead Newton astray; the plain operating point
+            # then starts from ngspice's own stepping.
+            print(f"run {self.runs}: no operating point from the last state, again without it", file=sys.stderr, flush=True)
+            ngspice.run(deck.replace(self.guess, ""), self.folder, "convert")
         inputs = " ".join(re.findall(r"(?m)^\.param ishunt=(\S+)", deck))
         print(f"run {self.runs}: ishunt {inputs} A, {time.monotonic() - started:.1f} s", file=sys.stderr, flush=True)
         if self.guess and not tracking:

@@ -53,7 +53,7 @@ class Counter:
         return found
 
 
-def transition_word(convert, current_ma, target, gain_word, estimate, walk=2):
+def transition_word(convert, current_ma, target, gain_word, estimate, walk=3):
     """Smallest offset word that lifts the code at current_ma to target or above.
 
     The code rises with the word. A good estimate is off by a word or two, so the
@@ -62,7 +62,16 @@ def transition_word(convert, current_ma, target, gain_word, estimate, walk=2):
     the estimate was far off.
     """
     word = min(max(estimate, -127), 127)
-    above = convert(current_ma, word, gain_word) >= target
+    found = convert(current_ma, word, gain_word)
+    for _ in range(2):
+        # Two words a code: a code further off moves the estimate, since the step may not be exactly 100 uV.
+        if found in (target - 1, target):
+            break
+        moved = min(max(word + 2 * (target - found) - 1, -127), 127)
+        if moved == word:
+            break
+        word, found = moved, convert(current_ma, moved, gain_word)
+    above = found >= target
     for _ in range(walk):
         neighbour = word - 1 if above else word + 1
         if not -127 <= neighbour <= 127:

@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. All were met on the schematic, in hand runs or in the benches named.
+
+Divider and common-mode amplifier
+---------------------------------
+
+- **Divider loop too fast.** The undegenerated PMOS pair of the common-mode amplifier put the loop crossover near 20 MHz, above the summing-node pole at about 4 MHz. A 60 kOhm rsil between the two tail nodes sets the pair's transconductance to about 25 uS and the crossover to about 2 MHz.
+- **Pull-up held the summing nodes low.** A permanent weak pull-up on SINKG pulled the summing nodes to 0.41 V. It was replaced by a pull-up that is released once the mirror carries current.
+- **Overshoot on fast rail ramps.** The first release sensed the tail nodes, which lag a 10 V/us ramp through the 233 kOhm tails, so the pull-up let go early and the summing nodes reached 2.77 V. The release now senses the mirror gate through an NMOS into a node held by a capacitor. The peak is about 0.6 V.
+- **Slow start with AVDD first.** A weaker release device took 10.5 us to settle at ss_cold. The mirror-gate release above brought it to 1.1 to 1.3 us.
+- **Mirror out of saturation at ss_cold.** The mirror devices had 0.14 V across them. The cascode bias resistor went from 33 to 45 kOhm (0.24 V at tt).
+- **Summing nodes above an unpowered AVDD (open).** With the rail up and AVDD at 0 V the summing nodes reach 0.6 to 0.76 V at tt and ss_cold, above the 0.5 V allowed over AVDD. Nothing conducts below a threshold of rail, while the resistors put most of the rail on the summing nodes. It is listed as pending.
+
+Amplifier and gain network
+--------------------------
+
+- **CMFB 70 mV low.** A fixed share of the first-stage load had a mirror error that only the CMFB sense pair could correct. The whole load now follows the CMFB (2 to 5 mV error).
+- **CMFB loop not measurable at the pins.** The CMFB senses the outputs directly, so a break there misses it. The sense gates hang on 45 Ohm rsil feeds where the loop bench injects.
+- **Differential loop crossing at 8 MHz.** Miller capacitors of 0.6 pF were too large. At 0.26 pF the crossing is 23 to 29 MHz.
+- **Loop gain of 32 dB.** DIBL in 1 um long NMOS. The input pair is 2 um long and every NMOS bias unit too, so the mirror ratios hold (36 dB).
+- **Trim DAC leakage.** Thin-oxide NMOS leak about 4 nA at ff and 85 C with VGS = 0, more than a 2.5 nA step. The trim sinks are sg13_hv NMOS and the steering switches park the current on VCM.
+- **Trim step 14 % high.** DIBL in the first reference mirror. Its PMOS diode has 11 units instead of 10.
+
+Converter back end
+------------------
+
+- **No operating point.** The floating top plates and bootstrap nodes have no DC solution. The back-end bench starts unpowered. The whole-macro runs use a 1 TOhm node shunt (a simulator option), initial conditions on the bootstrapped gates that are released at t = 0, and the last run's state as a guess.
+- **Comparator repeated its last decision.** A NAND SR latch loaded the latch outputs with a state-dependent capacitance. Two equal inverters now buffer both outputs into a NOR latch.
+- **DAC gain 8.5 % low.** A 16 um comparator pair and a 10 um sampling switch loaded the top plates. At 3 um and 6 um and 20 fF of wiring the loss is 2.3 %, which R_f now absorbs (R_nom 152.9 kOhm instead of 156 kOhm).
+- **Precharge kickback trapped at sampling.** SAMPLE fell on the edge that starts the comparator's precharge. The DAC delays its own switch turn-off by about 3 ns.
+- **Bootstrap turn-off pulling the input.** A strong input device pulled the bootstrap charge out of the input as the switch opened, a 230 mV dip and 4 mV of signal-dependent error. The device is now weak (0.4 mV).
+- **First conversion after reset at ss_cold (open).** SAMPLE is high through reset, so the bootstrap capacitors never charge and the first conversion reads wrong at ss_cold. The benches start from a charged bootstrap. It is listed as pending.
+
+Whole macro
+-----------
+
+- **Simulation too slow for the search benches.** A conversion took 40 s. The bottom-plate drivers lost their non-overlap NOR pairs (eight devices a bit), the code pins are driven from the logic bridges, and the sign transition is read from the split-MSB controls after the first decision, which ends a run at 85 ns.
+- **AVDD source at 0 V in the transient.** The ripple source was written with a zero offset, so AVDD fell to 0 V after the operating point. The offset is now {vdd}.

@@ -1,0 +1,68 @@
+# kirshunt
+
+kirshunt is a hard macro on IHP SG13G2 that senses a radio power amplifier's supply current through an external 100 mΩ shunt on a 3.0 to 3.6 V rail. It gives a signed 9-bit code at 5 MS/s from an 80 MHz clock, one code per 2 mA (200 µV at the shunt). The code spans -12 to 1012 mA, toggles its sign at 500 mA and saturates outside. Offset and gain are trimmed by two pin words, found by a two-point procedure at 150 and 850 mA.
+
+The front end moves the shunt voltage down to a 0.6 V common mode with an active rsil divider, amplifies it about 7.8 times with a fully differential Miller amplifier and centres it so that 500 mA reads zero. A differential SAR converter with a top-plate-sampled cap_cmim DAC digitises the result. The offset of the whole chain is cancelled by paired current sources at the amplifier input, sourcing into one summing node and sinking from the other, steered by the offset word. This is the technique that sets the design apart. The gain word switches segments of the feedback resistor.
+
+## Block diagram
+
+```
+ VRAIL ──────────────┬───────────────┐
+                  ┌──┴────┐ SINKG    │
+        VCM ──────┤ cmamp ├─────┐    │                 TRIM_GAIN[4:0]
+                  └──┬─┬──┘     │    │              ┌────────────────┐
+ SHP ──R_big─────────┴─┼─ SUMP ─┼────┼──┬───────────┤ gainnet R_f‖C_f├──┐
+ SHN ──R_big───────────┴─ SUMN ─┼────┼──┤           └────────────────┘  │
+       R_c  (SUMP to AVSS)    sinks (divider)   amp (Miller, CMFB,      │
+       R_c' (SUMN to VCM)                       offset trim DAC) ─ OUTP/OUTN
+                                    TRIM_OFS[7:0]          │
+                                              dac (top-plate sampling, split MSB)
+                                                           │ TOPP/TOPN
+                                          comparator ── SAR logic ── SIGN MAG[7:0] VALID
+```
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), from the runs named, at the corners of the sign-off configuration: tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, rail 3.0 V), ss_hot (1.08 V, 85 °C, rail 3.0 V) and ff_hot (1.32 V, 85 °C, rail 3.6 V). The whole of CI runs every row at every corner it names, and prints the table; `signoff/pending` lists what is not met yet.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| transfer, after trim | ≤ 1 LSB | 1 LSB at tt (17 currents) | `signoff sim signoff/kirshunt.toml transfer --corner tt`, schematic |
+| conversion, untrimmed | ≤ 8 LSB | 3 LSB at tt, slope error 0 %, offset -0.6 mV | `signoff sim ... convert --corner tt`, schematic |
+| strobe period | 199 to 201 ns | 200 ns at tt | same run |
+| offset after trim | ≤ 200 µV | 23 µV at tt, nominal sample | `python3 -m kirshunt.benches trim`, schematic |
+| rail step | ≤ 1 LSB | 0 LSB at tt | `signoff sim ... railstep --corner tt`, schematic |
+| divider loop phase margin | ≥ 45° | 57° tt, 56° ss_cold, 62° ff_hot | hand runs of the loops bench, schematic |
+| amplifier loop phase margin | ≥ 60° | 89° tt, 85° ss_cold, 90° ff_hot | hand runs of the loops bench, schematic |
+| CMFB loop phase margin | ≥ 45° | 61° tt, 59° ss_cold, 61° ff_hot | hand runs of the loops bench, schematic |
+| start-up | ≤ 10 µs | 1.2 µs tt, 1.2 µs ss_cold, 1.4 µs ff_hot | `signoff sim ... startup`, schematic |
+
+The remaining rows (offset drift, gain error, noise, supply ripple, power) and the other corners are measured by the same benches in CI; their figures are in the CI log and, where unmet, in `signoff/pending` with the best figure reached.
+
+## Use
+
+Two commands do all set-up on a fresh machine (Python packages from `requirements.txt`, and `make` and `patch` from Debian where missing) and then run:
+
+```
+make main     # the whole macro at typical: trim, then 500 mA with a 200 mApp, 400 kHz ripple
+make test     # unit tests, then the whole sign-off on every configuration in signoff/
+```
+
+`make main` prints the trim words and one code per conversion against the input, and writes `build/main/codes.png`. It takes about 15 minutes on one core, since every conversion is a transistor-level run with the logic co-simulated in Icarus.
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/kirshunt.toml` runs every bench at every corner and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| spice/ | one subcircuit a block (divider, cmamp, amp, gainnet, dac, comparator), the co-simulated logic and the top level |
+| rtl/ | the SAR logic and its co-simulation wrapper |
+| benches/ | plain ngspice benches of blocks and loops |
+| python/kirshunt/ | code scaling and reading, the trim procedure, the whole-macro benches and the main job |
+| scripts/ | set-up, the logic build and the gate-level netlist generator |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design failures |
+| tests/ | unit tests of the product code, and the logic's Icarus testbench |
