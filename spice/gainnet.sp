@@ -13,7 +13,7 @@ xm_pu_b GATE Q VRAIL VRAIL sg13_hv_pmos w=0.3u l=2u $ weak, static only
 xm_pu_a Q GATE VRAIL VRAIL sg13_hv_pmos w=0.3u l=2u $ same
 
 * SWITCH
-xm_sw N1 GATE N2 AVSS sg13_hv_nmos w=80u l=0.45u ng=16 $ about 20 Ohm at every corner, a quarter of the 78 Ohm limit (0.05 % of R_f)
+xm_sw N1 GATE N2 AVSS sg13_hv_nmos w=80u l=0.45u ng=16 $ about 20 Ohm at every corner, a quarter of the 76 Ohm limit (0.05 % of R_f)
 .ends gainnet_seg
 
 .subckt gainnet A B TG0 TG1 TG2 TG3 TG4 VRAIL AVDD AVSS rnom=152.9k cf=23u

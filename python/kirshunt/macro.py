@@ -125,15 +125,24 @@ class Macro:
         self.runs += 1
         (self.folder / "codes.txt").unlink(missing_ok=True)
         started = time.monotonic()
-        try:
-            ngspice.run(deck, self.folder, "convert")
-        except SimulationError:
-            if not self.guess or self.guess not in deck:
-                raise
-            # A guess from other conditions can lead Newton astray; the plain operating point
-            # then starts from ngspice's own stepping.
-            print(f"run {self.runs}: no operating point from the last state, again without it", file=sys.stderr, flush=True)
-            ngspice.run(deck.replace(self.guess, ""), self.folder, "convert")
+        # The operating point is found in one of several ways: a guess from other conditions
+        # can lead Newton astray, at ss_cold the pinned bootstrap gates stop ngspice's stepping
+        # while the plain tracking state converges, and at ss_hot only a firmer node shunt
+        # (10 GOhm, 0.06 nA on a summing node, under 3 % of a trim step) gets there.
+        pins = "\n".join(line for line in deck.splitlines() if line.startswith(".ic v(xdut.xdac"))
+        plain = deck.replace(self.guess, "") if self.guess else deck
+        loose = plain.replace(pins, "")
+        firm = loose.replace(".option rshunt=1e12", ".option rshunt=1e10 gmin=1e-11")
+        # A transient that stops on 'timestep too small' goes through with a smaller largest step.
+        tries = [deck, plain, loose, firm, deck.replace("tran 1n ", "tran 0.1n "), firm.replace("tran 1n ", "tran 0.1n ")]
+        for number, text in enumerate(dict.fromkeys(tries)):
+            try:
+                ngspice.run(text, self.folder, "convert")
+                break
+            except SimulationError:
+                if number == len(dict.fromkeys(tries)) - 1:
+                    raise
+                print(f"run {self.runs}: no operating point, again another way", file=sys.stderr, flush=True)
         inputs = " ".join(re.findall(r"(?m)^\.param ishunt=(\S+)", deck))
         print(f"run {self.runs}: ishunt {inputs} A, {time.monotonic() - started:.1f} s", file=sys.stderr, flush=True)
         if self.guess and not tracking:

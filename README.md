@@ -28,16 +28,21 @@ All figures are from the schematic (no block is drawn yet), from the runs named,
 | row | limit | figure | run |
 |---|---|---|---|
 | transfer, after trim | ≤ 1 LSB | 1 LSB at tt (17 currents) | `signoff sim signoff/kirshunt.toml transfer --corner tt`, schematic |
-| conversion, untrimmed | ≤ 8 LSB | 3 LSB at tt, slope error 0 %, offset -0.6 mV | `signoff sim ... convert --corner tt`, schematic |
+| conversion, untrimmed | ≤ 8 LSB | 3 LSB at tt and ff_hot; slope error 0 %, offset -0.6 mV at tt | `signoff sim ... convert`, `python3 -m kirshunt.benches convert --corner ff_hot`, schematic |
 | strobe period | 199 to 201 ns | 200 ns at tt | same run |
-| offset after trim | ≤ 200 µV | 23 µV at tt, nominal sample | `python3 -m kirshunt.benches trim`, schematic |
+| offset after trim | ≤ 200 µV | 23 µV at tt, without mismatch | `python3 -m kirshunt.benches trim`, schematic |
+| gain error after trim | ≤ 0.5 % | 0.21 % at tt | `signoff sim ... gain --corner tt`, schematic |
 | rail step | ≤ 1 LSB | 0 LSB at tt | `signoff sim ... railstep --corner tt`, schematic |
-| divider loop phase margin | ≥ 45° | 57° tt, 56° ss_cold, 62° ff_hot | hand runs of the loops bench, schematic |
-| amplifier loop phase margin | ≥ 60° | 89° tt, 85° ss_cold, 90° ff_hot | hand runs of the loops bench, schematic |
-| CMFB loop phase margin | ≥ 45° | 61° tt, 59° ss_cold, 61° ff_hot | hand runs of the loops bench, schematic |
-| start-up | ≤ 10 µs | 1.2 µs tt, 1.2 µs ss_cold, 1.4 µs ff_hot | `signoff sim ... startup`, schematic |
+| power | ≤ 3.2 mW | 1.28 mW at tt (0.93 mW from the rail side, 0.35 mW from AVDD) | `signoff sim ... power --corner tt`, gate-level logic, schematic |
+| noise, 1 kHz to 20 MHz | ≤ 300 µV rms | 126 tt, 104 ss_cold, 131 ss_hot, 148 ff_hot | `signoff sim ... noise`, schematic, an estimate from .noise |
+| amplifier loop phase margin | ≥ 60° | 89 tt, 88 ss_cold, 89 ss_hot, 92 ff_hot | `signoff sim ... loops`, schematic |
+| CMFB loop phase margin | ≥ 45° | 61 tt, 60 ss_cold, 68 ss_hot, 62 ff_hot | same runs |
+| divider loop phase margin | ≥ 45° | 57 tt, 56 ss_cold, 57 ss_hot, 62 ff_hot | same runs |
+| start-up | ≤ 10 µs | 1.1 tt, 1.1 ss_cold, 2.6 ss_hot, 1.4 ff_hot | `signoff sim ... startup`, schematic |
+| closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.60 tt, 1.57 ss_cold, 1.80 ff_hot, 1.06 ss_hot (missed) | `signoff sim ... noise`, schematic |
+| sink matching, 3 sigma (own row) | ≤ 0.24 % | 0.247 % at tt, 10 samples (missed) | `signoff sim ... divider_match --samples 10`, schematic |
 
-The remaining rows (offset drift, gain error, noise, supply ripple, power) and the other corners are measured by the same benches in CI; their figures are in the CI log and, where unmet, in `signoff/pending` with the best figure reached.
+The rows with mismatch samples (offset after trim, offset drift), supply ripple and the other corners of the search benches are measured by the same benches in CI only; their figures are in the CI log (`build/signoff/kirshunt/spec/table.md`) and, where unmet, in `signoff/pending` with the best figure reached. Every search reads the first conversion after an operating point, which is known to differ from continuous conversion by about one code near the ends of the range (listed as pending).
 
 ## Use
 
