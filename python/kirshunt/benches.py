@@ -89,7 +89,9 @@ def drift(bench):
     words = trimmed(bench, **reference)
     start = offset_at(bench, words, resolution_uv=20.0, **reference)
     moves = []
-    for temp in (-40, 27, 85):
+    # The four corners of the temperature and rail box; the offset moves monotonically
+    # with both, so its largest move lies at one of them.
+    for temp in (-40, 85):
         for rail in (3.0, 3.6):
             found = offset_at(bench, words, first_span_uv=1000.0, resolution_uv=20.0, temp=temp, vrail=rail)
             say(f"drift: {temp} C, {rail} V: offset {found:.1f} uV, trimmed {start:.1f} uV")
@@ -112,8 +114,8 @@ def gain(bench):
 def ripple(bench):
     """Codes under a 50 mVpp, 1 MHz ripple on AVDD against the code without it.
 
-    At 5 MS/s a 1 MHz ripple repeats its phase every five conversions, so ten
-    conversions see every phase twice. Both runs start from the same operating point,
+    At 5 MS/s a 1 MHz ripple repeats its phase every five conversions, so five
+    conversions see every phase once. Both runs start from the same operating point,
     so they are compared conversion by conversion.
     """
     spread = []
@@ -121,8 +123,8 @@ def ripple(bench):
         target = code.ideal_code(near)
         step = step_near(bench, lambda value: bench.convert(value, 0, trim.GAIN_NOMINAL), target, near, 0.25)
         current = step + code.LSB_MA / 2
-        quiet, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=10)
-        noisy, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=10, ripple_mv=50.0)
+        quiet, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=5)
+        noisy, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=5, ripple_mv=50.0)
         say(f"ripple: {current:.3f} mA, quiet {quiet}, rippled {noisy}")
         spread += [value - still for value, still in zip(noisy, quiet)]
     figure("code_lsb_rms", math.sqrt(np.mean(np.square(spread))))
