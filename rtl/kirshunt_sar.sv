@@ -23,7 +23,7 @@ module kirshunt_sar (
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cycle    <= 4'd15;
+      cycle    <= 4'd3;   // tracking through reset stands for cycles 15 to 3
       sample   <= 1'b1;
       dp       <= SAMPLE_PATTERN;
       dn       <= SAMPLE_PATTERN;

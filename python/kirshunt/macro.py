@@ -12,8 +12,8 @@ from .ngspice import ROOT, SimulationError
 CYCLE_NS = 12.5
 CONVERSION_CYCLES = 16
 RELEASE_NS = 9.0           # reset lifts while the clock is low, as the logic expects
-FIRST_EDGE_NS = 18.75      # first falling edge after the release: cycle 0
-SIGN_READ_NS = FIRST_EDGE_NS + 5 * CYCLE_NS + 3.0   # DP8 or DN8 has fallen after the sign decision
+FIRST_EDGE_NS = 18.75      # first falling edge after the release: the sampling edge, cycle 4
+SIGN_READ_NS = FIRST_EDGE_NS + CYCLE_NS + 3.0   # DP8 or DN8 has fallen after the sign decision
 OUTPUTS = ["valid", "sign", *(f"mag{bit}" for bit in range(7, -1, -1))]
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
 
@@ -75,7 +75,8 @@ class Macro:
         offset_bits = trim.offset_pins(offset_word)
         if not 0 <= gain_word <= 31:
             raise trim.TrimError(f"gain word {gain_word} is out of range")
-        stop_ns = FIRST_EDGE_NS + CYCLE_NS * CONVERSION_CYCLES * conversions - 4 if not sign_only else SIGN_READ_NS + 0.5
+        last_valid_ns = FIRST_EDGE_NS + CYCLE_NS * (11 + CONVERSION_CYCLES * (conversions - 1))
+        stop_ns = last_valid_ns + 2 if not sign_only else SIGN_READ_NS + 0.5
         outputs = ["xdut.dp8", "xdut.dn8"] if sign_only else OUTPUTS
         cells = ngspice.pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         lines = ["* kirshunt conversion", self.header, f".include {cells}", self.cells, self.top]
@@ -113,7 +114,9 @@ class Macro:
         # 1 TOhm shunt on every node and an initial condition on each bootstrapped gate (released
         # at t = 0) make the tracking state solvable. The guess is the state at the end of the
         # last run, which is tracking again. Icarus runs once a process, so there is one analysis.
-        lines += [".option rshunt=1e12",
+        # Looser charge and absolute tolerances halve the time points at the latch edges; 10 uV
+        # and 0.1 nA stay under the searches' resolution (78 uV at the DAC, 2.5 nA a trim step).
+        lines += [".option chgtol=1e-13 vntol=1e-5 abstol=1e-10", ".option rshunt=1e12",
                   *(f".ic v(xdut.xdac.xboot_{side}.{node})={{0.6 + vdd}}" for side in "pn" for node in ("gate", "ctop")),
                   self.guess]
         lines += [".save " + " ".join(f"v({name})" for name in outputs),

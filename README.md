@@ -44,6 +44,10 @@ All figures are from the schematic (no block is drawn yet), from the runs named,
 
 The rows with mismatch samples (offset after trim, offset drift), supply ripple and the other corners of the search benches are measured by the same benches in CI only; their figures are in the CI log (`build/signoff/kirshunt/spec/table.md`) and, where unmet, in `signoff/pending` with the best figure reached. Every search reads the first conversion after an operating point, which is known to differ from continuous conversion by about one code near the ends of the range (listed as pending).
 
+![codes at tt](doc/main_tt_codes.png)
+
+The plot is made by `make main` (`python3 -m kirshunt.main`, which writes it to `build/main/codes.png`; the copy in doc/ is that output) at tt on the schematic, after the trim found offset word 5 and gain word 15. The codes follow the input about 100 ns late, the group delay of the 1.5 MHz band limit.
+
 ## Use
 
 Two commands do all set-up on a fresh machine (Python packages from `requirements.txt`, and `make` and `patch` from Debian where missing) and then run:
@@ -53,7 +57,7 @@ make main     # the whole macro at typical: trim, then 500 mA with a 200 mApp, 4
 make test     # unit tests, then the whole sign-off on every configuration in signoff/
 ```
 
-`make main` prints the trim words and one code per conversion against the input, and writes `build/main/codes.png`. It takes about 15 minutes on one core, since every conversion is a transistor-level run with the logic co-simulated in Icarus.
+`make main` prints the trim words and one code per conversion against the input, and writes `build/main/codes.png`. It takes about 8 minutes on one core, since every conversion is a transistor-level run with the logic co-simulated in Icarus (about 15 to 20 s a conversion).
 
 ## Tools
 
