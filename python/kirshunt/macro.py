@@ -114,9 +114,7 @@ class Macro:
         # 1 TOhm shunt on every node and an initial condition on each bootstrapped gate (released
         # at t = 0) make the tracking state solvable. The guess is the state at the end of the
         # last run, which is tracking again. Icarus runs once a process, so there is one analysis.
-        # Looser charge and absolute tolerances halve the time points at the latch edges; 10 uV
-        # and 0.1 nA stay under the searches' resolution (78 uV at the DAC, 2.5 nA a trim step).
-        lines += [".option chgtol=1e-13 vntol=1e-5 abstol=1e-10", ".option rshunt=1e12",
+        lines += [".option rshunt=1e12",
                   *(f".ic v(xdut.xdac.xboot_{side}.{node})={{0.6 + vdd}}" for side in "pn" for node in ("gate", "ctop")),
                   self.guess]
         lines += [".save " + " ".join(f"v({name})" for name in outputs),
