@@ -25,7 +25,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R3
      - 90 trims of 300 conversions at 2 s each exceed the CI time limit.
      - blocks the CI check
-     - Each search starts from two plain conversions and spans four words either side. Every conversion starts from an operating point at its input.
+     - Each search starts from two plain conversions and follows the code to the transition, and every conversion starts from an operating point at its input, which cuts a trim to 6 to 11 conversions. Still open: a conversion costs 10 to 20 s of CPU on this machine, not under 1 s, so the whole check takes well over the 30 minutes aimed at (listed as pending).
      - CPU time printed by each search bench; the CI duration in the closing note of each landing
    * - R4
      - At 899 mA a 3 % gain spread and 1 mV of systematic offset give 11 codes of error against 8.

@@ -37,4 +37,7 @@ Whole macro
 -----------
 
 - **Simulation too slow for the search benches.** A conversion took 40 s. The bottom-plate drivers lost their non-overlap NOR pairs (eight devices a bit), the code pins are driven from the logic bridges, and the sign transition is read from the split-MSB controls after the first decision, which ends a run at 85 ns.
+- **Whole check far over its time.** The first full run started 90 trims at about 5.5 minutes each on 8 cores, which put the whole check past two hours. The first conversion after reset now samples at the first falling edge, since tracking has gone on through reset, so a run from an operating point ends at 158 ns (sign alone at 34 ns) instead of 215 ns. Trims take one search round unless the gain word moves by more than two steps, the drift run takes the four corners of the temperature and rail box, and the ripple run five conversions.
+- **Looser simulator tolerances changed codes.** chgtol, vntol and abstol loosened tenfold halved the time points, but transfer codes then moved by up to two codes, not monotonically. The whole-macro runs are back at ngspice's default tolerances.
+- **First conversion from an operating point is not the continuous one (open).** Near 150 and 850 mA the first conversion reads one code further from the centre than the following ones. The searches read first conversions. The cause is not found; it is listed as pending.
 - **AVDD source at 0 V in the transient.** The ripple source was written with a zero offset, so AVDD fell to 0 V after the operating point. The offset is now {vdd}.

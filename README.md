@@ -27,7 +27,7 @@ All figures are from the schematic (no block is drawn yet), from the runs named,
 
 | row | limit | figure | run |
 |---|---|---|---|
-| transfer, after trim | ≤ 1 LSB | 1 LSB at tt (17 currents) | `signoff sim signoff/kirshunt.toml transfer --corner tt`, schematic |
+| transfer, after trim | ≤ 1 LSB | 1 LSB at tt (17 currents, offset word 5, gain word 14) | `python3 -m kirshunt.benches transfer --corner tt`, schematic |
 | conversion, untrimmed | ≤ 8 LSB | 3 LSB at tt and ff_hot; slope error 0 %, offset -0.6 mV at tt | `signoff sim ... convert`, `python3 -m kirshunt.benches convert --corner ff_hot`, schematic |
 | strobe period | 199 to 201 ns | 200 ns at tt | same run |
 | offset after trim | ≤ 200 µV | 23 µV at tt, without mismatch | `python3 -m kirshunt.benches trim`, schematic |
@@ -41,6 +41,9 @@ All figures are from the schematic (no block is drawn yet), from the runs named,
 | start-up | ≤ 10 µs | 1.1 tt, 1.1 ss_cold, 2.6 ss_hot, 1.4 ff_hot | `signoff sim ... startup`, schematic |
 | closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.60 tt, 1.57 ss_cold, 1.80 ff_hot, 1.06 ss_hot (missed) | `signoff sim ... noise`, schematic |
 | sink matching, 3 sigma (own row) | ≤ 0.24 % | 0.247 % at tt, 10 samples (missed) | `signoff sim ... divider_match --samples 10`, schematic |
+| offset after trim, 10 samples | ≤ 200 µV | 220 µV worst over the first 29 of 90 runs (missed) | an interrupted `signoff run`, schematic |
+
+The transfer run is of this landing's logic. The other whole-macro figures (conversion, offset without mismatch, gain, rail step, power, offset with mismatch) come from runs made before the first conversion after reset was moved to the first falling edge, so they are of the earlier timing; the block benches do not depend on it.
 
 The rows with mismatch samples (offset after trim, offset drift), supply ripple and the other corners of the search benches are measured by the same benches in CI only; their figures are in the CI log (`build/signoff/kirshunt/spec/table.md`) and, where unmet, in `signoff/pending` with the best figure reached. Every search reads the first conversion after an operating point, which is known to differ from continuous conversion by about one code near the ends of the range (listed as pending).
 
@@ -58,6 +61,23 @@ make test     # unit tests, then the whole sign-off on every configuration in si
 ```
 
 `make main` prints the trim words and one code per conversion against the input, and writes `build/main/codes.png`. It takes about 8 minutes on one core, since every conversion is a transistor-level run with the logic co-simulated in Icarus (about 15 to 20 s a conversion).
+
+## Conversion
+
+A conversion takes 16 cycles of the 80 MHz clock. The top plates track the amplifier for five cycles and are sampled on the falling edge of cycle 4. Nine decisions follow, one a cycle, on the rising edges of cycles 5 to 13; the first is the sign. SIGN and MAG change on the falling edge of cycle 14, when VALID rises for one cycle. The converter tracks through reset, so the first conversion after RST_N rises samples on the first falling edge and gives its code 125 ns later.
+
+| pin | direction | function |
+|---|---|---|
+| SHP, SHN | input | shunt, supply side and amplifier side, 3.0 to 3.6 V |
+| VRAIL | supply | common-mode amplifier supply, the shunt rail |
+| AVDD, AVSS | supply | 1.08 to 1.32 V, analog and logic |
+| IBIAS | input | 10 uA into the pin |
+| VREF | input | 0.4 V DAC reference, from 50 Ohm or less |
+| VCM | input | 0.6 V common mode |
+| CLK, RST_N | input | 80 MHz clock, reset active low |
+| TRIM_OFS[7:0] | input | bit 7 sources into the plus summing node, bits 6:0 give steps of about 100 uV at the shunt |
+| TRIM_GAIN[4:0] | input | 0.25 % steps, 16 nominal |
+| SIGN, MAG[7:0], VALID | output | code, sign-magnitude, and its strobe |
 
 ## Tools
 
