@@ -63,7 +63,7 @@ def transfer(bench):
     figure("gain_word", words.gain_word)
 
 
-def offset_at(bench, words, first_span_uv=300.0, resolution_uv=10.0, **conditions):
+def offset_at(bench, words, first_span_uv=300.0, resolution_uv=20.0, **conditions):
     return trim.offset_uv(lambda current: bench.sign(current, words.offset_word, words.gain_word, **conditions),
                           resolution_uv, first_span_uv)
 
@@ -87,13 +87,13 @@ def trim_bench(bench):
 def drift(bench):
     reference = dict(temp=TRIM_TEMP, vrail=TRIM_RAIL)
     words = trimmed(bench, **reference)
-    start = offset_at(bench, words, resolution_uv=20.0, **reference)
+    start = offset_at(bench, words, first_span_uv=2000.0, resolution_uv=50.0, **reference)
     moves = []
     # The four corners of the temperature and rail box; the offset moves monotonically
     # with both, so its largest move lies at one of them.
     for temp in (-40, 85):
         for rail in (3.0, 3.6):
-            found = offset_at(bench, words, first_span_uv=1000.0, resolution_uv=20.0, temp=temp, vrail=rail)
+            found = offset_at(bench, words, first_span_uv=2000.0, resolution_uv=50.0, temp=temp, vrail=rail)
             say(f"drift: {temp} C, {rail} V: offset {found:.1f} uV, trimmed {start:.1f} uV")
             moves.append(abs(found - start))
     figure("offset_mv", max(moves) / 1e3)

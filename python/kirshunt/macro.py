@@ -44,6 +44,21 @@ def netlist_text(folder, logic="spice/logic.sp"):
     return COSIM.sub(link, text).replace("$ROOT", str(ROOT))
 
 
+def kit_cells(text):
+    """The kit's standard cells that the text instantiates, copied out of the kit's netlist.
+
+    The whole library takes longer to read than a short run takes to simulate.
+    """
+    library = (ngspice.pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
+    found = []
+    for name in sorted(set(re.findall(r"(?im)\s(sg13g2_\w+)\s*$", text))):
+        match = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends", library)
+        if not match:
+            raise SimulationError(f"the kit has no cell {name}")
+        found.append(match.group(0))
+    return "\n".join(found)
+
+
 class Macro:
     """One corner and mismatch sample of the macro, converting DC inputs from an operating point.
 
@@ -66,6 +81,7 @@ class Macro:
             self.cells = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in
                                    ("divider", "cmamp", "amp", "gainnet", "dac", "comparator"))
         self.top = netlist_text(self.folder)
+        self.kit_cells = kit_cells(self.top)
         self.vdd = float(re.findall(r"(?m)^\.param vdd=(\S+)", self.header)[-1])
         self.guess = ""
 
@@ -76,10 +92,10 @@ class Macro:
         if not 0 <= gain_word <= 31:
             raise trim.TrimError(f"gain word {gain_word} is out of range")
         last_valid_ns = FIRST_EDGE_NS + CYCLE_NS * (11 + CONVERSION_CYCLES * (conversions - 1))
-        stop_ns = last_valid_ns + 2 if not sign_only else SIGN_READ_NS + 0.5
+        # A full run ends 10 ns into the next track phase, whose state is the next run's guess.
+        stop_ns = last_valid_ns + 10 if not sign_only else SIGN_READ_NS + 0.5
         outputs = ["xdut.dp8", "xdut.dn8"] if sign_only else OUTPUTS
-        cells = ngspice.pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-        lines = ["* kirshunt conversion", self.header, f".include {cells}", self.cells, self.top]
+        lines = ["* kirshunt conversion", self.header, self.kit_cells, self.cells, self.top]
         lines += [f".param vdd={vdd}"] + ([f".param vrail={vrail}"] if vrail is not None else [])
         if temp is not None:
             lines.append(f".temp {temp}")

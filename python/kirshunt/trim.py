@@ -140,25 +140,26 @@ def trim(convert):
 def transition_current(convert_at, target, near_ma, resolution_ma, first_span_ma=3.0, widest_ma=300.0):
     """Input current at which the code steps up to target, by bisection.
 
-    convert_at(current_ma) -> code. The first bracket is near_ma +- first_span_ma; it
-    widens tenfold up to widest_ma where the transition lies outside.
+    convert_at(current_ma) -> code. The bisection starts on near_ma +- first_span_ma
+    without converting at its ends; only when every answer fell on one side is that
+    end checked, and the span widened tenfold (up to widest_ma) if the step lies beyond.
     """
     span = first_span_ma
     while True:
         low, high = near_ma - span, near_ma + span
-        below, above = convert_at(low) < target, convert_at(high) >= target
-        if below and above:
-            break
+        checked_low = checked_high = False
+        while high - low > resolution_ma:
+            middle = (low + high) / 2
+            if convert_at(middle) >= target:
+                high, checked_high = middle, True
+            else:
+                low, checked_low = middle, True
+        inside = (checked_low or convert_at(low) < target) and (checked_high or convert_at(high) >= target)
+        if inside:
+            return (low + high) / 2
         if span >= widest_ma:
             raise TrimError(f"no step to code {target} within {near_ma:g} +- {span:g} mA")
         span *= 10
-    while high - low > resolution_ma:
-        middle = (low + high) / 2
-        if convert_at(middle) >= target:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
 
 
 def offset_uv(sign_at, resolution_uv=10.0, first_span_uv=300.0):

@@ -45,7 +45,7 @@ All figures are from the schematic (no block is drawn yet), from the runs named,
 
 The transfer run is of this landing's logic. The other whole-macro figures (conversion, offset without mismatch, gain, rail step, power, offset with mismatch) come from runs made before the first conversion after reset was moved to the first falling edge, so they are of the earlier timing; the block benches do not depend on it.
 
-The rows with mismatch samples (offset after trim, offset drift), supply ripple and the other corners of the search benches are measured by the same benches in CI only; their figures are in the CI log (`build/signoff/kirshunt/spec/table.md`) and, where unmet, in `signoff/pending` with the best figure reached. Every search reads the first conversion after an operating point, which is known to differ from continuous conversion by about one code near the ends of the range (listed as pending).
+The rows with mismatch samples (offset after trim, offset drift), supply ripple and the other corners of the search benches are measured by the same benches in CI only. A trim run takes about 5 minutes and a drift run about 10 on a loaded machine, so in CI they are cut at 4 and 6 minutes to keep the whole check inside two hours, and both rows stay open; their figures are in the CI log (`build/signoff/kirshunt/spec/table.md`) and, where unmet, in `signoff/pending` with the best figure reached. Every search reads the first conversion after an operating point, which is known to differ from continuous conversion by about one code near the ends of the range (listed as pending).
 
 ![codes at tt](doc/main_tt_codes.png)
 
