@@ -31,7 +31,10 @@ All figures are from the schematic (no block is drawn yet), from the runs named,
 | conversion, untrimmed | ≤ 8 LSB | 3 LSB at tt and ff_hot; slope error 0 %, offset -0.6 mV at tt | `signoff sim ... convert`, `python3 -m kirshunt.benches convert --corner ff_hot`, schematic |
 | strobe period | 199 to 201 ns | 200 ns at tt | same run |
 | offset after trim | ≤ 200 µV | 23 µV at tt, without mismatch | `python3 -m kirshunt.benches trim`, schematic |
-| gain error after trim | ≤ 0.5 % | 0.21 % at tt | `signoff sim ... gain --corner tt`, schematic |
+| gain error after trim | ≤ 0.5 % | 0.21 % at tt (earlier timing); 0.14 % ss_cold, 0.67 % ss_hot and 0.62 % ff_hot (missed) | `signoff sim ... gain`, schematic |
+| supply ripple | ≤ 1 LSB rms | 0.32 ss_hot, 0 ff_hot | `signoff sim ... ripple`, schematic |
+| rail step, other corners | ≤ 1 LSB | 0 LSB at ss_cold and ss_hot | `signoff sim ... railstep`, schematic |
+| conversion at ss_hot | ≤ 8 LSB | 4 LSB | `signoff sim ... convert --corner ss_hot`, schematic |
 | rail step | ≤ 1 LSB | 0 LSB at tt | `signoff sim ... railstep --corner tt`, schematic |
 | power | ≤ 3.2 mW | 1.28 mW at tt (0.93 mW from the rail side, 0.35 mW from AVDD) | `signoff sim ... power --corner tt`, gate-level logic, schematic |
 | noise, 1 kHz to 20 MHz | ≤ 300 µV rms | 126 tt, 104 ss_cold, 131 ss_hot, 148 ff_hot | `signoff sim ... noise`, schematic, an estimate from .noise |
