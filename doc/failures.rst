@@ -40,4 +40,6 @@ Whole macro
 - **Whole check far over its time.** The first full run started 90 trims at about 5.5 minutes each on 8 cores, which put the whole check past two hours. The first conversion after reset now samples at the first falling edge, since tracking has gone on through reset, so a run from an operating point ends at 158 ns (sign alone at 34 ns) instead of 215 ns. Trims take one search round unless the gain word moves by more than two steps, the drift run takes the four corners of the temperature and rail box, and the ripple run five conversions.
 - **Looser simulator tolerances changed codes.** chgtol, vntol and abstol loosened tenfold halved the time points, but transfer codes then moved by up to two codes, not monotonically. The whole-macro runs are back at ngspice's default tolerances.
 - **First conversion from an operating point is not the continuous one (open).** Near 150 and 850 mA the first conversion reads one code further from the centre than the following ones. The searches read first conversions. The cause is not found; it is listed as pending.
+- **Gain error after trim at the hot corners (open).** Trimmed at 27 C, the slope is 0.67 % off at ss_hot and 0.62 % at ff_hot (gain bench of this landing, schematic), against 0.5 %. The amplifier's 36 dB of loop gain is the first suspect; not yet mended.
+- **Offset after trim above 200 uV with mismatch (open).** Up to 220 uV over 29 of 90 runs of the trim bench (schematic). The mean of the 150 and 850 mA transitions is not the sign toggle once the DAC is mismatched; not yet mended.
 - **AVDD source at 0 V in the transient.** The ripple source was written with a zero offset, so AVDD fell to 0 V after the operating point. The offset is now {vdd}.
