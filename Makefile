@@ -2,7 +2,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: setup logic main unit rtl-test signoff test clean
+.PHONY: setup logic main unit rtl-test signoff test benchmark crossings clean
 
 setup:
 	bash scripts/setup.sh
@@ -18,6 +18,14 @@ build/logic_gates.sp: rtl/kirshunt_sar.sv scripts/gen_logic_gates.py
 # MAIN JOB
 main: setup logic
 	$(PYTHON) -m kirshunt.main
+
+# SIMULATION COST
+benchmark: setup logic
+	$(PYTHON) -m kirshunt.benchmark
+
+# CROSSINGS OUTSIDE CI
+crossings: setup logic
+	$(PYTHON) scripts/crossings.py
 
 # TESTS
 unit:

@@ -20,35 +20,37 @@ vref_src VREF_SRC 0 0.4
 rref VREF_SRC VREF 50
 
 * CLOCK AND RESET
-* Reset is released while the clock is low, so the first conversion starts at 18.75 ns.
+* Reset is released while the clock is low, so the first track starts on the falling edge at
+* 25 ns and every conversion samples 62.5 ns after its track starts.
 vclk CLK_SRC 0 PULSE(0 {vdd} 6.25n 100p 100p 6.15n 12.5n)
 xclk CLK CLK_SRC AVDD 0 sg13g2_buf_2
 vrst RST_N 0 PWL(0 0 14n 0 14.1n {vdd})
 
 * INPUT
-* One conversion for each of the codes 0.0 0.3 100.5 -200.5 255.5 -255.5 -0.3, changed 100 ns before
-* the next sampling phase. The first conversion is not scored because SAMPLE has been high
-* since power-up, so the bootstrap capacitors have not been charged yet.
-vinp SRC_P 0 PWL(0 0.6000000 100n 0.6000000 101n 0.6002344 300n 0.6002344 301n 0.6785156 500n 0.6785156 501n 0.4433594 700n 0.4433594 701n 0.7996094 900n 0.7996094 901n 0.4003906 1100n 0.4003906 1101n 0.5997656)
-vinn SRC_N 0 PWL(0 0.6000000 100n 0.6000000 101n 0.5997656 300n 0.5997656 301n 0.5214844 500n 0.5214844 501n 0.7566406 700n 0.7566406 701n 0.4003906 900n 0.4003906 901n 0.7996094 1100n 0.7996094 1101n 0.6002344)
+* One conversion for each of the codes 50.5 0.3 100.5 -200.5 255.5 -255.5 -0.3, changed in the
+* middle of each hold. The first conversion follows power-up and is scored like the others.
+vinp SRC_P 0 PWL(0 0.6394531 100n 0.6394531 101n 0.6002344 300n 0.6002344 301n 0.6785156 500n 0.6785156 501n 0.4433594 700n 0.4433594 701n 0.7996094 900n 0.7996094 901n 0.4003906 1100n 0.4003906 1101n 0.5997656)
+vinn SRC_N 0 PWL(0 0.5605469 100n 0.5605469 101n 0.5997656 300n 0.5997656 301n 0.5214844 500n 0.5214844 501n 0.7566406 700n 0.7566406 701n 0.4003906 900n 0.4003906 901n 0.7996094 1100n 0.7996094 1101n 0.6002344)
 rsp SRC_P INP 1k
 rsn SRC_N INN 1k
 
 * BACK END
 xdac INP INN TOPP TOPN SAMPLE DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 VREF AVDD 0 dac
-xcmp TOPP TOPN CLK COMP AVDD 0 comparator
-xlogic CLK RST_N COMP SAMPLE DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 SIGN MAG7 MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VALID AVDD 0 logic
+xclock_gate GATED_CLK CLK COMP_ENABLE AVDD 0 sg13g2_lgcp_1
+xclock_drive COMP_CLK GATED_CLK AVDD 0 sg13g2_buf_4
+xcmp TOPP TOPN COMP_CLK COMP AVDD 0 comparator
+xlogic CLK RST_N COMP SAMPLE DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 SIGN MAG7 MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VALID COMP_ENABLE AVDD 0 logic
 
 .control
 set num_threads=1
-tran 50p 1450n uic
-let expected = vector(6)
-compose expected values 256 356 55 511 0 255
+tran 50p 1480n uic
+let expected = vector(7)
+compose expected values 306 256 356 55 511 0 255
 let half = v(avdd)[length(time) - 1]/2
 let err_max = 0
 let j = 0
-while j < 6
-  let t_read = 406.25e-9 + 200e-9*j
+while j < 7
+  let t_read = 256.25e-9 + 200e-9*j
   let idx = length(time)*(1 - mean(time ge t_read))
   let sgn = v(sign)[idx] gt half
   let mag = 0
@@ -68,10 +70,11 @@ while j < 6
 end
 
 * LSB FROM THE SPLIT-MSB STEP
-* The step of the 100.5-code conversion is 128 codes, taken between two reset phases.
+* The step of the 100.5-code conversion is 128 codes, taken in the comparator reset phases
+* after its sampling edge (487.5 ns) and after its sign decision (500 ns).
 let diff = v(topp) - v(topn)
-let before = length(time)*(1 - mean(time ge 480e-9))
-let after = length(time)*(1 - mean(time ge 493e-9))
+let before = length(time)*(1 - mean(time ge 492e-9))
+let after = length(time)*(1 - mean(time ge 505e-9))
 let lsb = (diff[before] - diff[after])/128*1e3
 
 * STROBE PERIOD

@@ -11,7 +11,7 @@ kirshunt amplifier and divider loop gains by Tian's method
 .include ../spice/comparator.sp
 
 .param vdd=1.2 vrail=3.3
-.param inject=0 dm=1 track=1
+.csparam vdd_c={vdd}
 .options reltol=1e-4 method=gear
 
 * The deck holds three independent front ends that share only ground. Two copies (nodes div1*,
@@ -29,8 +29,7 @@ rdiv1cm div1cmsrc div1cm 1k
 vdiv1avdd div1avdd 0 {vdd}
 idiv1bias 0 div1ibias 10u
 xdiv1amp div1sump div1sumn div1outp div1outn div1cm div1ibias 0 0 0 0 0 0 0 0 div1avdd 0 amp
-xdiv1gainp div1sump div1outn 0 0 0 0 div1avdd div1rail div1avdd 0 gainnet
-xdiv1gainn div1sumn div1outp 0 0 0 0 div1avdd div1rail div1avdd 0 gainnet
+xdiv1gain div1sump div1outn div1sumn div1outp 0 0 0 0 div1avdd div1rail div1avdd 0 gainnet
 xdiv1divider div1rail div1shn div1sump div1sumn div1sinkg div1cm 0 divider
 xdiv1cmamp div1rail div1sump div1sumn div1cm div1sinkgamp 0 cmamp
 vdiv1break div1sinkgamp div1sinkg dc 0 ac 1
@@ -45,8 +44,7 @@ rdiv2cm div2cmsrc div2cm 1k
 vdiv2avdd div2avdd 0 {vdd}
 idiv2bias 0 div2ibias 10u
 xdiv2amp div2sump div2sumn div2outp div2outn div2cm div2ibias 0 0 0 0 0 0 0 0 div2avdd 0 amp
-xdiv2gainp div2sump div2outn 0 0 0 0 div2avdd div2rail div2avdd 0 gainnet
-xdiv2gainn div2sumn div2outp 0 0 0 0 div2avdd div2rail div2avdd 0 gainnet
+xdiv2gain div2sump div2outn div2sumn div2outp 0 0 0 0 div2avdd div2rail div2avdd 0 gainnet
 xdiv2divider div2rail div2shn div2sump div2sumn div2sinkg div2cm 0 divider
 xdiv2cmamp div2rail div2sump div2sumn div2cm div2sinkgamp 0 cmamp
 vdiv2break div2sinkgamp div2sinkg dc 0 ac 0
@@ -67,14 +65,13 @@ vshunt SHP SHN 0.05
 xdivider SHP SHN SUMP SUMN SINKG VCM 0 divider
 xcmamp VRAIL SUMP SUMN VCM SINKG 0 cmamp
 xamp SUMP SUMN AOP AON VCM IBIAS 0 0 0 0 0 0 0 0 AVDD 0 amp
-xgain_p SUMP OUTN 0 0 0 0 AVDD VRAIL AVDD 0 gainnet
-xgain_n SUMN OUTP 0 0 0 0 AVDD VRAIL AVDD 0 gainnet
+xgain SUMP OUTN SUMN OUTP 0 0 0 0 AVDD VRAIL AVDD 0 gainnet
 xwire_outp OUTP 0 cparasitic c=20f
 xwire_outn OUTN 0 cparasitic c=20f
 
 * CONVERTER LOAD
 * SAMPLE high tracks with the arrays on the outputs, SAMPLE low leaves them disconnected.
-vsample SAMPLE 0 {track*vdd}
+vsample SAMPLE 0 {vdd}
 vclk CLK 0 0
 vset BSET 0 {vdd}
 xdac OUTP OUTN TOPP TOPN SAMPLE BSET 0 BSET 0 0 0 0 0 0 BSET 0 BSET 0 0 0 0 0 0 VREF AVDD 0 dac
@@ -83,32 +80,32 @@ xcomparator TOPP TOPN CLK COMP AVDD 0 comparator
 * BOOTSTRAP GATES
 * The bootstrap capacitors float in DC, so the operating point leaves the sampling switches half on.
 * The switch gates are pinned through 1 kOhm to the tracking level (0.6 V plus 0.9 AVDD) or to 0 V.
-vgate BOOTG 0 {track*(0.6 + 0.9*vdd)}
+vgate BOOTG 0 {0.6 + 0.9*vdd}
 rgate_p BOOTG xdac.xboot_p.gate 1k
 rgate_n BOOTG xdac.xboot_n.gate 1k
 
 * DM PROBES
-* The DM loop is broken at the amplifier outputs, the two sides driven in antiphase.
-vprobe_p OUTP AOP DC 0 AC {(1-inject)*dm}
-iprobe_p 0 OUTP DC 0 AC {inject*dm}
-vprobe_n OUTN AON DC 0 AC {-(1-inject)*dm}
-iprobe_n 0 OUTN DC 0 AC {-inject*dm}
+* The DM loop is broken at the amplifier outputs, the two sides driven in antiphase. The control
+* section switches the AC magnitudes of the probes between runs.
+vprobe_p OUTP AOP DC 0 AC 0
+iprobe_p 0 OUTP DC 0 AC 0
+vprobe_n OUTN AON DC 0 AC 0 180
+iprobe_n 0 OUTN DC 0 AC 0 180
 
 * CM PROBES
 * The CM loop closes inside the amplifier, through the short feeds from its outputs to the CMFB
 * sense gates (xamp.sensep, xamp.sensen). A current across a feed acts as a series voltage of
 * current times feed resistance, and the feed resistance is read back from the shunt injection
 * at the lowest frequency, where the gates draw no current. Run-one figures are scaled to 1 V.
-icross_p AOP xamp.sensep DC 0 AC {(1-inject)*(1-dm)}
-icross_n AON xamp.sensen DC 0 AC {(1-inject)*(1-dm)}
-ishunt_p 0 xamp.sensep DC 0 AC {inject*(1-dm)}
-ishunt_n 0 xamp.sensen DC 0 AC {inject*(1-dm)}
+icross_p AOP xamp.sensep DC 0 AC 0
+icross_n AON xamp.sensen DC 0 AC 0
+ishunt_p 0 xamp.sensep DC 0 AC 0
+ishunt_n 0 xamp.sensen DC 0 AC 0
 
 .control
 set num_threads=1
 
 * OPERATING POINT
-* The op falls back to a transient op when stepping fails, so both front ends are checked here.
 op
 set divok = 0
 if (v(div1sump) gt 0.5) & (v(div1sump) lt 0.7) & (v(div1sinkg) gt 0.5) & (v(div1sinkg) lt 2)
@@ -122,63 +119,103 @@ if abs(vcm_out - 0.6) > 0.05
   set ampok = 0
 end
 
-* DIVIDER LOOP
-ac dec 40 10 1g
-
-* return ratio from the two injections
-let divv1 = v(div1sinkgamp)
-let divi1 = -vdiv1break#branch
-let divv2 = v(div2sinkgamp)
-let divi2 = -vdiv2break#branch
-let divloop = 1 / (2 * (divi1 * divv2 - divv1 * divi2) + divv1 + divi2) - 1
-let divgain = db(divloop)
-let divphase = 180 + cph(divloop) * 180 / pi
-
-* phase margin at the first 0 dB crossing, interpolated
-let divpm = 0
-let divfc = 0
-let divn = length(divgain)
-let divk = 1
-while divk lt divn
-  if divgain[divk - 1] gt 0
-    if divgain[divk] le 0
-      let divfrac = divgain[divk - 1] / (divgain[divk - 1] - divgain[divk])
-      let divpm = divphase[divk - 1] + divfrac * (divphase[divk] - divphase[divk - 1])
-      let divfc = frequency[divk - 1] + divfrac * (frequency[divk] - frequency[divk - 1])
-      let divk = divn
-    end
-  end
-  let divk = divk + 1
+* FIRST-STAGE HEADROOM
+* VDS - VDSsat of every device of the folded cascode, in mV.
+let h_tail = 1000*(abs(@n.xamp.xm_tail.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_tail.nsg13_lv_nmos[vdss]))
+let h_in_p = 1000*(abs(@n.xamp.xm_in_p.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_in_p.nsg13_lv_nmos[vdss]))
+let h_in_n = 1000*(abs(@n.xamp.xm_in_n.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_in_n.nsg13_lv_nmos[vdss]))
+let h_fold_p = 1000*(abs(@n.xamp.xm_fold_p.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_fold_p.nsg13_lv_pmos[vdss]))
+let h_fold_n = 1000*(abs(@n.xamp.xm_fold_n.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_fold_n.nsg13_lv_pmos[vdss]))
+let h_pcas_p = 1000*(abs(@n.xamp.xm_pcas_p.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_pcas_p.nsg13_lv_pmos[vdss]))
+let h_pcas_n = 1000*(abs(@n.xamp.xm_pcas_n.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_pcas_n.nsg13_lv_pmos[vdss]))
+let h_ncas_p = 1000*(abs(@n.xamp.xm_ncas_p.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_ncas_p.nsg13_lv_nmos[vdss]))
+let h_ncas_n = 1000*(abs(@n.xamp.xm_ncas_n.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_ncas_n.nsg13_lv_nmos[vdss]))
+let h_branch_p = 1000*(abs(@n.xamp.xm_branch_p.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_branch_p.nsg13_lv_nmos[vdss]))
+let h_branch_n = 1000*(abs(@n.xamp.xm_branch_n.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_branch_n.nsg13_lv_nmos[vdss]))
+echo "headroom (mV): tail $&h_tail, input $&h_in_p $&h_in_n, fold source $&h_fold_p $&h_fold_n"
+echo "headroom (mV): PMOS cascode $&h_pcas_p $&h_pcas_n, NMOS cascode $&h_ncas_p $&h_ncas_n, branch sink $&h_branch_p $&h_branch_n"
+let margins = vector(11)
+let margins[0] = h_tail
+let margins[1] = h_in_p
+let margins[2] = h_in_n
+let margins[3] = h_fold_p
+let margins[4] = h_fold_n
+let margins[5] = h_pcas_p
+let margins[6] = h_pcas_n
+let margins[7] = h_ncas_p
+let margins[8] = h_ncas_n
+let margins[9] = h_branch_p
+let margins[10] = h_branch_n
+let headroom = vecmin(margins)
+if $ampok = 0
+  let headroom = -999
 end
-let divdc = divgain[0]
-echo "divider loop: dc gain $&divdc dB, crossover $&divfc Hz"
+set headroom_mv = $&headroom
 
-* A failed operating point reads as zero margin. The figure is kept as a variable because
-* the amplifier runs below change the current plot.
-let divmargin = divpm * $divok
-set pm_divider = $&divmargin
-
-* AMPLIFIER LOOPS
-* Worst margins over tracking and converting loads. A failed operating point reads as -999.
+* LOOP RUNS
+* Every crossing is the last 0 dB crossing of the loop gain found by meas, and its margin is the
+* phase there against the low-frequency phase. A measure that fails leaves its sentinel in place,
+* and its own printout is discarded so that only the figures below carry a name.
 set pm_diff = 999
 set pm_cmfb = 999
+set loopgain = 999
 set ugf_track = 0
-if $ampok = 0
-  set pm_diff = -999
-  set pm_cmfb = -999
-end
+set pm_divider = -999
+set sample_on = $&vdd_c
+let gate_level = 0.6 + 0.9*vdd_c
+set gate_on = $&gate_level
 
 foreach track 1 0
+  if $track = 1
+    alter vsample dc = $sample_on
+    alter vgate dc = $gate_on
+  else
+    alter vsample dc = 0
+    alter vgate dc = 0
+  end
   foreach dm 1 0
-    alterparam track = $track
-    alterparam dm = $dm
-    alterparam inject = 0
-    reset
-    ac dec 40 100 2G
-    set vplot = $curplot
-    alterparam inject = 1
-    reset
-    ac dec 40 100 2G
+    foreach inject 0 1
+      let vmag = (1 - $inject)*$dm
+      let imag = $inject*$dm
+      let cmag = (1 - $inject)*(1 - $dm)
+      let smag = $inject*(1 - $dm)
+      alter vprobe_p acmag = $&vmag
+      alter vprobe_n acmag = $&vmag
+      alter iprobe_p acmag = $&imag
+      alter iprobe_n acmag = $&imag
+      alter icross_p acmag = $&cmag
+      alter icross_n acmag = $&cmag
+      alter ishunt_p acmag = $&smag
+      alter ishunt_n acmag = $&smag
+      ac dec 40 10 2G
+      if $inject = 0
+        set vplot = $curplot
+      end
+    end
+
+    * DIVIDER LOOP
+    * The divider copies answer in every run, so the first run gives their loop.
+    if ($track = 1) & ($dm = 1)
+      let divv1 = {$vplot}.v(div1sinkgamp)
+      let divi1 = -{$vplot}.vdiv1break#branch
+      let divv2 = {$vplot}.v(div2sinkgamp)
+      let divi2 = -{$vplot}.vdiv2break#branch
+      let divloop = 1/(2*(divi1*divv2 - divv1*divi2) + divv1 + divi2) - 1
+      let divdb = db(divloop)
+      let divph = 180/pi*cph(divloop)
+      let divfc = 0
+      let divphc = 0
+      meas ac divfc when divdb=0 cross=last > /dev/null
+      meas ac divphc find divph when divdb=0 cross=last > /dev/null
+      let divdc = divdb[0]
+      let divpm = 180 + divphc - 360*floor((divph[0] + 180)/360)
+      echo "divider loop: dc gain $&divdc dB, crossing $&divfc Hz"
+      if (divfc > 0) & ($divok = 1)
+        set pm_divider = $&divpm
+      end
+    end
+
+    * AMPLIFIER LOOP
     if $dm = 1
       let vx1 = ({$vplot}.v(OUTP) - {$vplot}.v(OUTN))/2
       let ip1 = ({$vplot}.i(vprobe_p) - {$vplot}.i(vprobe_n))/2
@@ -196,26 +233,25 @@ foreach track 1 0
       let ip2 = (vb2 - va2)/rfeed
     end
     let t = -1/(1 - 1/(2*(ip1*vx2 - vx1*ip2) + vx1 + ip2))
-
-    * unity crossing, taken as the last point above 0 dB
     let tdb = db(t)
     let tph = 180/pi*cph(t)
-    let f = real(frequency)
-    let above = floor(mean(tdb gt 0)*length(tdb) + 0.5)
-    let pm = -999
     let ugf = 0
-    let t0 = tdb[0]
-    if above > 0
-      let k = above - 1
-      let w = tdb[k]/(tdb[k] - tdb[k+1])
-      let ugf = f[k]*(f[k+1]/f[k])^w
-      let phu = tph[k] + w*(tph[k+1] - tph[k])
-      let pm = 180 + phu - 360*floor((tph[0] + 180)/360)
+    let phu = 0
+    let t100 = -999
+    meas ac ugf when tdb=0 cross=last > /dev/null
+    meas ac phu find tph when tdb=0 cross=last > /dev/null
+    meas ac t100 find tdb at=100 > /dev/null
+    let pm = 180 + phu - 360*floor((tph[0] + 180)/360)
+    if (ugf = 0) | ($ampok = 0)
+      let pm = -999
     end
-    echo "case track $track dm $dm: crossing $&ugf Hz, margin $&pm deg, low-frequency loop gain $&t0 dB"
+    echo "case track $track dm $dm: crossing $&ugf Hz, margin $&pm deg, loop gain at 100 Hz $&t100 dB"
     if $dm = 1
       if pm < $pm_diff
         set pm_diff = $&pm
+      end
+      if t100 < $loopgain
+        set loopgain = $&t100
       end
       if $track = 1
         set ugf_track = $&ugf
@@ -229,10 +265,15 @@ foreach track 1 0
 end
 
 * FIGURES
+if $ampok = 0
+  set loopgain = -999
+end
 let ugf_mhz = $ugf_track/1e6
 echo "pm_diff_deg = $pm_diff"
 echo "pm_cmfb_deg = $pm_cmfb"
 echo "pm_divider_deg = $pm_divider"
 echo "ugf_diff_mhz = $&ugf_mhz"
+echo "loopgain_db = $loopgain"
+echo "headroom_mv = $headroom_mv"
 .endc
 .end

@@ -28,8 +28,7 @@ vshunt SHP SHN DC 0.05 AC 1
 xdivider SHP SHN SUMP SUMN SINKG VCM 0 divider
 xcmamp VRAIL SUMP SUMN VCM SINKG 0 cmamp
 xamp SUMP SUMN OUTP OUTN VCM IBIAS 0 0 0 0 0 0 0 0 AVDD 0 amp
-xgain_p SUMP OUTN 0 0 0 0 AVDD VRAIL AVDD 0 gainnet
-xgain_n SUMN OUTP 0 0 0 0 AVDD VRAIL AVDD 0 gainnet
+xgain SUMP OUTN SUMN OUTP 0 0 0 0 AVDD VRAIL AVDD 0 gainnet
 xwire_outp OUTP 0 cparasitic c=20f
 xwire_outn OUTN 0 cparasitic c=20f
 

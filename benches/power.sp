@@ -19,9 +19,9 @@ kirshunt power while converting at 500 mA, gate-level logic
 
 * LOGIC AS KIT CELLS
 .subckt logic CLK RST_N COMP SAMPLE DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
-+ SIGN MAG7 MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VALID AVDD AVSS
++ SIGN MAG7 MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VALID COMP_ENABLE AVDD AVSS
 xgates CLK RST_N COMP SAMPLE DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
-+ SIGN MAG7 MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VALID AVDD AVSS logic_gates
++ SIGN MAG7 MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 VALID COMP_ENABLE AVDD AVSS logic_gates
 .ends logic
 
 * RAIL, SHUNT AND LOAD
@@ -106,7 +106,7 @@ end
 let high = v(valid) gt vdd_c / 2
 let pulses = mean(high[1,n-1] gt high[0,n-2]) * (n - 1)
 echo "VALID pulses: $&pulses"
-foreach start 187.5n 387.5n 587.5n
+foreach start 200n 400n 600n
   let near = (time ge $start - 1n) * (time le $start + 1n)
   let upper = vecmax(near * (v(sign) gt vdd_c / 2))
   let mag = 0

@@ -26,8 +26,7 @@ iloada shna 0 pwl(0 0 {tfirst} 0 {tfirst+vrail/slew} 0.5)
 xdiva raila shna sumpa sumna sinkga vcma 0 divider
 xcmampa raila sumpa sumna vcma sinkga 0 cmamp
 xampa sumpa sumna outpa outna vcma ibiasa 0 0 0 0 0 0 0 0 avdda 0 amp
-xgainpa sumpa outna 0 0 0 0 avdda raila avdda 0 gainnet
-xgainna sumna outpa 0 0 0 0 avdda raila avdda 0 gainnet
+xgaina sumpa outna sumna outpa 0 0 0 0 avdda raila avdda 0 gainnet
 
 * AVDD FIRST
 vrailb railb 0 pwl(0 0 {tsecond} 0 {tsecond+vrail/slew} {vrail})
@@ -40,8 +39,7 @@ iloadb shnb 0 pwl(0 0 {tsecond} 0 {tsecond+vrail/slew} 0.5)
 xdivb railb shnb sumpb sumnb sinkgb vcmb 0 divider
 xcmampb railb sumpb sumnb vcmb sinkgb 0 cmamp
 xampb sumpb sumnb outpb outnb vcmb ibiasb 0 0 0 0 0 0 0 0 avddb 0 amp
-xgainpb sumpb outnb 0 0 0 0 avddb railb avddb 0 gainnet
-xgainnb sumnb outpb 0 0 0 0 avddb railb avddb 0 gainnet
+xgainb sumpb outnb sumnb outpb 0 0 0 0 avddb railb avddb 0 gainnet
 
 .control
 set num_threads=1

@@ -25,8 +25,7 @@ iloadrd shnrd 0 pwl(0 0 {tfirst} 0 {tfirst+vrail/slew} 0.5)
 xdivrd railrd shnrd sumprd sumnrd sinkgrd vcmrd 0 divider
 xcmamprd railrd sumprd sumnrd vcmrd sinkgrd 0 cmamp
 xamprd sumprd sumnrd outprd outnrd vcmrd ibiasrd 0 0 0 0 0 0 0 0 avddrd 0 amp
-xgainprd sumprd outnrd 0 0 0 0 avddrd railrd avddrd 0 gainnet
-xgainnrd sumnrd outprd 0 0 0 0 avddrd railrd avddrd 0 gainnet
+xgainrd sumprd outnrd sumnrd outprd 0 0 0 0 avddrd railrd avddrd 0 gainnet
 
 * RAIL FIRST, VCM OPEN
 vrailro railro 0 pwl(0 0 {tfirst} 0 {tfirst+vrail/slew} {vrail})
@@ -37,8 +36,7 @@ iloadro shnro 0 pwl(0 0 {tfirst} 0 {tfirst+vrail/slew} 0.5)
 xdivro railro shnro sumpro sumnro sinkgro vcmro 0 divider
 xcmampro railro sumpro sumnro vcmro sinkgro 0 cmamp
 xampro sumpro sumnro outpro outnro vcmro ibiasro 0 0 0 0 0 0 0 0 avddro 0 amp
-xgainpro sumpro outnro 0 0 0 0 avddro railro avddro 0 gainnet
-xgainnro sumnro outpro 0 0 0 0 avddro railro avddro 0 gainnet
+xgainro sumpro outnro sumnro outpro 0 0 0 0 avddro railro avddro 0 gainnet
 
 * RAIL FIRST, VCM AT 0 V
 vrailrz railrz 0 pwl(0 0 {tfirst} 0 {tfirst+vrail/slew} {vrail})
@@ -50,8 +48,7 @@ iloadrz shnrz 0 pwl(0 0 {tfirst} 0 {tfirst+vrail/slew} 0.5)
 xdivrz railrz shnrz sumprz sumnrz sinkgrz vcmrz 0 divider
 xcmamprz railrz sumprz sumnrz vcmrz sinkgrz 0 cmamp
 xamprz sumprz sumnrz outprz outnrz vcmrz ibiasrz 0 0 0 0 0 0 0 0 avddrz 0 amp
-xgainprz sumprz outnrz 0 0 0 0 avddrz railrz avddrz 0 gainnet
-xgainnrz sumnrz outprz 0 0 0 0 avddrz railrz avddrz 0 gainnet
+xgainrz sumprz outnrz sumnrz outprz 0 0 0 0 avddrz railrz avddrz 0 gainnet
 
 * AVDD FIRST, VCM DRIVEN
 vrailad railad 0 pwl(0 0 {tsecond} 0 {tsecond+vrail/slew} {vrail})
@@ -64,8 +61,7 @@ iloadad shnad 0 pwl(0 0 {tsecond} 0 {tsecond+vrail/slew} 0.5)
 xdivad railad shnad sumpad sumnad sinkgad vcmad 0 divider
 xcmampad railad sumpad sumnad vcmad sinkgad 0 cmamp
 xampad sumpad sumnad outpad outnad vcmad ibiasad 0 0 0 0 0 0 0 0 avddad 0 amp
-xgainpad sumpad outnad 0 0 0 0 avddad railad avddad 0 gainnet
-xgainnad sumnad outpad 0 0 0 0 avddad railad avddad 0 gainnet
+xgainad sumpad outnad sumnad outpad 0 0 0 0 avddad railad avddad 0 gainnet
 
 * AVDD FIRST, VCM OPEN
 vrailao railao 0 pwl(0 0 {tsecond} 0 {tsecond+vrail/slew} {vrail})
@@ -76,8 +72,7 @@ iloadao shnao 0 pwl(0 0 {tsecond} 0 {tsecond+vrail/slew} 0.5)
 xdivao railao shnao sumpao sumnao sinkgao vcmao 0 divider
 xcmampao railao sumpao sumnao vcmao sinkgao 0 cmamp
 xampao sumpao sumnao outpao outnao vcmao ibiasao 0 0 0 0 0 0 0 0 avddao 0 amp
-xgainpao sumpao outnao 0 0 0 0 avddao railao avddao 0 gainnet
-xgainnao sumnao outpao 0 0 0 0 avddao railao avddao 0 gainnet
+xgainao sumpao outnao sumnao outpao 0 0 0 0 avddao railao avddao 0 gainnet
 
 * AVDD FIRST, VCM AT 0 V
 vrailaz railaz 0 pwl(0 0 {tsecond} 0 {tsecond+vrail/slew} {vrail})
@@ -89,8 +84,7 @@ iloadaz shnaz 0 pwl(0 0 {tsecond} 0 {tsecond+vrail/slew} 0.5)
 xdivaz railaz shnaz sumpaz sumnaz sinkgaz vcmaz 0 divider
 xcmampaz railaz sumpaz sumnaz vcmaz sinkgaz 0 cmamp
 xampaz sumpaz sumnaz outpaz outnaz vcmaz ibiasaz 0 0 0 0 0 0 0 0 avddaz 0 amp
-xgainpaz sumpaz outnaz 0 0 0 0 avddaz railaz avddaz 0 gainnet
-xgainnaz sumnaz outpaz 0 0 0 0 avddaz railaz avddaz 0 gainnet
+xgainaz sumpaz outnaz sumnaz outpaz 0 0 0 0 avddaz railaz avddaz 0 gainnet
 
 .control
 set num_threads=1

@@ -15,6 +15,8 @@ vrail VRAIL 0 {vrail}
 * SUMMING NODE AT 0.6 V, OUTPUT AT THE TOP OF ITS SWING
 va A 0 0.6
 vb B 0 0.8
+van AN 0 0.6
+vbn BN 0 0.8
 
 * GAIN WORD
 vtg0 TG0 0 0
@@ -23,7 +25,7 @@ vtg2 TG2 0 0
 vtg3 TG3 0 0
 vtg4 TG4 0 0
 
-xnet A B TG0 TG1 TG2 TG3 TG4 VRAIL AVDD 0 gainnet
+xnet A B AN BN TG0 TG1 TG2 TG3 TG4 VRAIL AVDD 0 gainnet
 
 .control
 set num_threads=1
@@ -64,12 +66,17 @@ foreach word 16 0 31
   end
 
   * closed switches only, taken as VDS over the switch current
-  let ron = vector(5)
-  let ron[0] = (1 - b[0])*(v(A) - v(xnet.S1))/abs(@n.xnet.xseg0.xm_sw.nsg13_hv_nmos[ids])
-  let ron[1] = (1 - b[1])*(v(xnet.S1) - v(xnet.S2))/abs(@n.xnet.xseg1.xm_sw.nsg13_hv_nmos[ids])
-  let ron[2] = (1 - b[2])*(v(xnet.S2) - v(xnet.S3))/abs(@n.xnet.xseg2.xm_sw.nsg13_hv_nmos[ids])
-  let ron[3] = (1 - b[3])*(v(xnet.S3) - v(xnet.S4))/abs(@n.xnet.xseg3.xm_sw.nsg13_hv_nmos[ids])
-  let ron[4] = (1 - b[4])*(v(xnet.S4) - v(xnet.F0))/abs(@n.xnet.xseg4.xm_sw.nsg13_hv_nmos[ids])
+  let ron = vector(10)
+  let ron[0] = (1 - b[0])*(v(A) - v(xnet.SP1))/abs(@n.xnet.xseg_p0.xm_sw.nsg13_hv_nmos[ids])
+  let ron[1] = (1 - b[1])*(v(xnet.SP1) - v(xnet.SP2))/abs(@n.xnet.xseg_p1.xm_sw.nsg13_hv_nmos[ids])
+  let ron[2] = (1 - b[2])*(v(xnet.SP2) - v(xnet.SP3))/abs(@n.xnet.xseg_p2.xm_sw.nsg13_hv_nmos[ids])
+  let ron[3] = (1 - b[3])*(v(xnet.SP3) - v(xnet.SP4))/abs(@n.xnet.xseg_p3.xm_sw.nsg13_hv_nmos[ids])
+  let ron[4] = (1 - b[4])*(v(xnet.SP4) - v(xnet.FP0))/abs(@n.xnet.xseg_p4.xm_sw.nsg13_hv_nmos[ids])
+  let ron[5] = (1 - b[0])*(v(AN) - v(xnet.SN1))/abs(@n.xnet.xseg_n0.xm_sw.nsg13_hv_nmos[ids])
+  let ron[6] = (1 - b[1])*(v(xnet.SN1) - v(xnet.SN2))/abs(@n.xnet.xseg_n1.xm_sw.nsg13_hv_nmos[ids])
+  let ron[7] = (1 - b[2])*(v(xnet.SN2) - v(xnet.SN3))/abs(@n.xnet.xseg_n2.xm_sw.nsg13_hv_nmos[ids])
+  let ron[8] = (1 - b[3])*(v(xnet.SN3) - v(xnet.SN4))/abs(@n.xnet.xseg_n3.xm_sw.nsg13_hv_nmos[ids])
+  let ron[9] = (1 - b[4])*(v(xnet.SN4) - v(xnet.FN0))/abs(@n.xnet.xseg_n4.xm_sw.nsg13_hv_nmos[ids])
   let ron = abs(ron)
   let rmax = vecmax(ron)
   if rmax > $ron_max

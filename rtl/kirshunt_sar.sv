@@ -11,7 +11,8 @@ module kirshunt_sar (
     output logic [8:0] dn,
     output logic       sign,
     output logic [7:0] mag,
-    output logic       valid
+    output logic       valid,
+    output logic       comp_enable  // gates the comparator clock for the nine decisions
 );
 
   localparam logic [8:0] SAMPLE_PATTERN = 9'b101000000;  // DP8, DP6 (and DN8, DN6)
@@ -21,20 +22,29 @@ module kirshunt_sar (
 
   wire [3:0] next_cycle = cycle + 4'd1;
 
+  // Reset holds the top plates in hold with the bottom plates in the sampling pattern, so the
+  // bootstrap capacitors charge. The first falling edge after reset starts a full-length track.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cycle    <= 4'd3;   // tracking through reset stands for cycles 15 to 3
-      sample   <= 1'b1;
-      dp       <= SAMPLE_PATTERN;
-      dn       <= SAMPLE_PATTERN;
-      decision <= 9'd0;
-      sign     <= 1'b0;
-      mag      <= 8'd0;
-      valid    <= 1'b0;
+      cycle       <= 4'd14;
+      sample      <= 1'b0;
+      dp          <= SAMPLE_PATTERN;
+      dn          <= SAMPLE_PATTERN;
+      decision    <= 9'd0;
+      sign        <= 1'b0;
+      mag         <= 8'd0;
+      valid       <= 1'b0;
+      comp_enable <= 1'b0;
     end else begin
       cycle <= next_cycle;
 
       case (next_cycle)
+        // SAMPLING EDGE
+        4'd4: begin
+          sample      <= 1'b0;
+          comp_enable <= 1'b1;
+        end
+
         // SPLIT MSB
         4'd5: begin
           decision[8] <= comp;
@@ -61,7 +71,10 @@ module kirshunt_sar (
           else      dp[12 - next_cycle] <= 1'b1;
         end
 
-        4'd13: decision[0] <= comp;
+        4'd13: begin
+          decision[0] <= comp;
+          comp_enable <= 1'b0;
+        end
 
         // RESULT
         4'd14: begin
@@ -76,8 +89,6 @@ module kirshunt_sar (
           valid  <= 1'b0;
           sample <= 1'b1;
         end
-
-        4'd4: sample <= 1'b0;
 
         default: ;
       endcase

@@ -19,7 +19,7 @@ SPICE = CELLS / "spice/sg13g2_stdcell.spice"
 DONT_USE = ["*sdf*", "*dly*", "*fill*", "*decap*", "*antenna*", "*sighold*", "*lgcp*", "*ebufn*", "*einvn*", "*dlh*", "*dll*"]
 
 OUTPUTS = (["sample"] + [f"dp[{i}]" for i in range(8, -1, -1)] + [f"dn[{i}]" for i in range(8, -1, -1)]
-           + ["sign"] + [f"mag[{i}]" for i in range(7, -1, -1)] + ["valid"])
+           + ["sign"] + [f"mag[{i}]" for i in range(7, -1, -1)] + ["valid", "comp_enable"])
 
 
 def synthesise():
@@ -84,7 +84,7 @@ def write(netlist):
         return "w_" + spice_name(label)
 
     ports = ["CLK", "RST_N", "COMP", "SAMPLE"] + [f"DP{i}" for i in range(8, -1, -1)] + [f"DN{i}" for i in range(8, -1, -1)] \
-        + ["SIGN"] + [f"MAG{i}" for i in range(7, -1, -1)] + ["VALID", "AVDD", "AVSS"]
+        + ["SIGN"] + [f"MAG{i}" for i in range(7, -1, -1)] + ["VALID", "COMP_ENABLE", "AVDD", "AVSS"]
     lines = [f".subckt logic_gates {' '.join(ports)}", "", "* SYNTHESISED CELLS"]
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]

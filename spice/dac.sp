@@ -32,9 +32,8 @@ xc_ctop CTOP AVSS cparasitic c=5f $ capacitor wiring
 .subckt dac INP INN TOPP TOPN SAMPLE DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 VREF AVDD AVSS
 
 * SAMPLE DELAY
-* The switches open about 3 ns after SAMPLE falls. SAMPLE falls on the clock edge that starts the
-* comparator precharge, and the precharge kickback must settle through the source before the top
-* plates float, or a signal-dependent part of it is sampled.
+* The switches open about 3 ns after SAMPLE falls, clear of the clock edge that switches the
+* logic and well before the comparator's first evaluation half a cycle later.
 xm_dly1_n SAMPLEN SAMPLE AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ plain inverter
 xm_dly1_p SAMPLEN SAMPLE AVDD AVDD sg13_lv_pmos w=1u l=0.13u $ same
 xm_dly2_n SLOW SAMPLEN AVSS AVSS sg13_lv_nmos w=0.3u l=2u $ weak pull-down, sets the delay with xc_dly
@@ -50,16 +49,18 @@ xboot_p INP TOPP SAMPLED SAMPLEB AVDD AVSS dac_bootstrap
 xboot_n INN TOPN SAMPLED SAMPLEB AVDD AVSS dac_bootstrap
 
 * TOPP ARRAY
-* Units are 1.78 um squares, 5.0 fF each.
-xc_p8 TOPP BP8 cap_cmim w=1.78u l=1.78u m=64 $ 64 units
-xc_p7 TOPP BP7 cap_cmim w=1.78u l=1.78u m=64 $ 64 units
-xc_p6 TOPP BP6 cap_cmim w=1.78u l=1.78u m=64 $ 64 units
-xc_p5 TOPP BP5 cap_cmim w=1.78u l=1.78u m=32 $ 32 units
-xc_p4 TOPP BP4 cap_cmim w=1.78u l=1.78u m=16 $ 16 units
-xc_p3 TOPP BP3 cap_cmim w=1.78u l=1.78u m=8 $ 8 units
-xc_p2 TOPP BP2 cap_cmim w=1.78u l=1.78u m=4 $ 4 units
-xc_p1 TOPP BP1 cap_cmim w=1.78u l=1.78u m=2 $ 2 units
-xc_p0 TOPP BP0 cap_cmim w=1.78u l=1.78u m=1 $ 1 units
+* A bit is one instance with the area and perimeter of its 1.78 um unit squares (5.04 fF
+* each), so the kit draws its mismatch at the sigma of the whole bit. A plain square of the
+* same area would miss the perimeter term by 5 %, and m= would scale one unit's draw.
+xc_p8 TOPP BP8 cap_cmim w=226.946u l=0.893504u $ 64 units
+xc_p7 TOPP BP7 cap_cmim w=226.946u l=0.893504u $ 64 units
+xc_p6 TOPP BP6 cap_cmim w=226.946u l=0.893504u $ 64 units
+xc_p5 TOPP BP5 cap_cmim w=113.023u l=0.897064u $ 32 units
+xc_p4 TOPP BP4 cap_cmim w=56.0556u l=0.904359u $ 16 units
+xc_p3 TOPP BP3 cap_cmim w=27.5603u l=0.9197u $ 8 units
+xc_p2 TOPP BP2 cap_cmim w=13.2861u l=0.953899u $ 4 units
+xc_p1 TOPP BP1 cap_cmim w=6.0773u l=1.0427u $ 2 units
+xc_p0 TOPP BP0 cap_cmim w=1.78u l=1.78u $ 1 unit
 xc_p_dummy TOPP AVSS cap_cmim w=1.78u l=1.78u $ dummy unit, bottom on AVSS
 xc_p_wire TOPP AVSS cparasitic c=20f $ top-plate wiring across the array
 xbit_p8 DP8 BP8 VREF AVDD AVSS dac_bit wref=4.0u wgnd=2.0u
@@ -73,16 +74,15 @@ xbit_p1 DP1 BP1 VREF AVDD AVSS dac_bit wref=0.3u wgnd=0.3u
 xbit_p0 DP0 BP0 VREF AVDD AVSS dac_bit wref=0.3u wgnd=0.3u
 
 * TOPN ARRAY
-* Units are 1.78 um squares, 5.0 fF each.
-xc_n8 TOPN BN8 cap_cmim w=1.78u l=1.78u m=64 $ 64 units
-xc_n7 TOPN BN7 cap_cmim w=1.78u l=1.78u m=64 $ 64 units
-xc_n6 TOPN BN6 cap_cmim w=1.78u l=1.78u m=64 $ 64 units
-xc_n5 TOPN BN5 cap_cmim w=1.78u l=1.78u m=32 $ 32 units
-xc_n4 TOPN BN4 cap_cmim w=1.78u l=1.78u m=16 $ 16 units
-xc_n3 TOPN BN3 cap_cmim w=1.78u l=1.78u m=8 $ 8 units
-xc_n2 TOPN BN2 cap_cmim w=1.78u l=1.78u m=4 $ 4 units
-xc_n1 TOPN BN1 cap_cmim w=1.78u l=1.78u m=2 $ 2 units
-xc_n0 TOPN BN0 cap_cmim w=1.78u l=1.78u m=1 $ 1 units
+xc_n8 TOPN BN8 cap_cmim w=226.946u l=0.893504u $ 64 units
+xc_n7 TOPN BN7 cap_cmim w=226.946u l=0.893504u $ 64 units
+xc_n6 TOPN BN6 cap_cmim w=226.946u l=0.893504u $ 64 units
+xc_n5 TOPN BN5 cap_cmim w=113.023u l=0.897064u $ 32 units
+xc_n4 TOPN BN4 cap_cmim w=56.0556u l=0.904359u $ 16 units
+xc_n3 TOPN BN3 cap_cmim w=27.5603u l=0.9197u $ 8 units
+xc_n2 TOPN BN2 cap_cmim w=13.2861u l=0.953899u $ 4 units
+xc_n1 TOPN BN1 cap_cmim w=6.0773u l=1.0427u $ 2 units
+xc_n0 TOPN BN0 cap_cmim w=1.78u l=1.78u $ 1 unit
 xc_n_dummy TOPN AVSS cap_cmim w=1.78u l=1.78u $ dummy unit, bottom on AVSS
 xc_n_wire TOPN AVSS cparasitic c=20f $ top-plate wiring across the array
 xbit_n8 DN8 BN8 VREF AVDD AVSS dac_bit wref=4.0u wgnd=2.0u

@@ -12,10 +12,10 @@ xr_big_n3 BN2 BN3 AVSS rsil w=2u l=1436u
 xr_big_n4 BN3 SUMN AVSS rsil w=2u l=1436u
 
 * SINKS
-* Sink matching sets most of the untrimmed offset, so the gate area is 1500 um2 a device
-* (ratio sigma about 0.08 %). W/L of 60 keeps them saturated with 0.35 V across them.
-xm_sink_p SUMP SINKG SRCP AVSS sg13_hv_nmos w=300u l=5u ng=30
-xm_sink_n SUMN SINKG SRCN AVSS sg13_hv_nmos w=300u l=5u ng=30
+* Sink matching sets most of the untrimmed offset, so the gate area is 2000 um2 a device
+* (ratio sigma about 0.07 %). W/L of 80 keeps them saturated with 0.35 V across them.
+xm_sink_p SUMP SINKG SRCP AVSS sg13_hv_nmos w=400u l=5u ng=40
+xm_sink_n SUMN SINKG SRCN AVSS sg13_hv_nmos w=400u l=5u ng=40
 
 * DEGENERATION
 xr_deg_p1 SRCP DP1 AVSS rsil w=4u l=265u $ 1.85 kOhm in all, 0.25 V at 135 uA

@@ -88,6 +88,17 @@ def test_unfinished_strobe_is_not_read():
     assert found[:2] == [300, 301] and len(found) == 2
 
 
+def test_strobe_still_high_at_the_end_is_read_once_settled():
+    time, valid, sign, bits = waves([300, 301])
+    keep = time < 390e-9 + 4e-9
+    found, times = code.read_codes(time[keep], valid[keep], sign[keep], [bit[keep] for bit in bits], 1.2)
+    assert found == [300, 301]
+    assert times[1] == pytest.approx(393e-9, abs=0.5e-9)
+    keep = time < 390e-9 + 2e-9
+    found, _ = code.read_codes(time[keep], valid[keep], sign[keep], [bit[keep] for bit in bits], 1.2)
+    assert found == [300]
+
+
 def test_strobe_period_factor_of_two():
     time, valid, _, _ = waves([1, 2, 3])
     assert code.strobe_period(time, valid, 1.2) == pytest.approx(200e-9, rel=0.01)
@@ -96,3 +107,17 @@ def test_strobe_period_factor_of_two():
     time, valid, _, _ = waves([1])
     with pytest.raises(code.GarbledCode):
         code.strobe_period(time, valid, 1.2)
+
+
+def test_sampled_difference_interpolates_and_checks():
+    time = np.array([0.0, 1e-9, 2e-9])
+    plus = np.array([0.6, 0.7, 0.7])
+    minus = np.array([0.6, 0.5, 0.4])
+    assert code.sampled_difference(time, plus, minus, 0.5e-9) == pytest.approx(0.1)
+    assert code.sampled_difference(time, minus, plus, 2e-9) == pytest.approx(-0.3)
+    with pytest.raises(code.GarbledCode):
+        code.sampled_difference(time, plus, minus, 3e-9)
+    with pytest.raises(code.GarbledCode):
+        code.sampled_difference(time, plus[:2], minus, 1e-9)
+    with pytest.raises(code.GarbledCode):
+        code.sampled_difference(time, np.array([0.6, np.nan, 0.7]), minus, 1e-9)

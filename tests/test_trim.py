@@ -30,7 +30,7 @@ def test_trim_cancels_known_errors(offset_uv, gain_pct):
     residual_offset = converter.shunt_uv(500.0, result.offset_word, result.gain_word)
     assert abs(residual_gain) * 100 <= 0.2
     assert abs(residual_offset) <= 100
-    assert result.conversions <= 16
+    assert result.conversions <= trim.CONVERSIONS
 
 
 def test_trim_direction_of_gain_word():
@@ -82,4 +82,60 @@ def test_trim_step_off_nominal(step_uv):
     converter = Linear(-4300, 0.6, step_uv)
     result = trim.trim(converter)
     assert abs(converter.shunt_uv(500.0, result.offset_word, result.gain_word)) <= step_uv
-    assert result.conversions <= 16
+    assert abs((1.006 * (1 + (result.gain_word - 16) * 0.0025) - 1) * 100) <= 0.3
+    assert result.conversions <= trim.CONVERSIONS
+
+
+@pytest.mark.parametrize("gain_pct", [0.0, 0.6, -0.6])
+@pytest.mark.parametrize("null_words", [21.02, -21.02, 0.01, 40.99])
+def test_null_just_past_a_whole_word(null_words, gain_pct):
+    # A null a hair past a whole word is the worst case of the one-word searches.
+    converter = Linear(-null_words * 100.0, gain_pct)
+    result = trim.trim(converter)
+    residual = converter.shunt_uv(500.0, result.offset_word, result.gain_word)
+    assert abs(residual) <= 100.0
+    assert result.conversions <= trim.CONVERSIONS
+
+
+def test_trim_stops_at_its_conversion_bound():
+    converter = Linear(-4300, 0.6)
+    with pytest.raises(trim.TrimError):
+        trim.trim(converter, limit=3)
+    assert converter.calls == 3
+
+
+@pytest.mark.parametrize("toggle_uv", [9000.0, -9000.0, 6500.0, -6500.0])
+def test_bisection_widens_past_its_first_span(toggle_uv):
+    # Every decision goes one way, so the search widens rather than reading the span's end.
+    runs = []
+
+    def sign_at(current):
+        runs.append(current)
+        return int((current - 500.0) * 100.0 >= toggle_uv)
+
+    found = trim.offset_uv(sign_at, resolution_uv=200.0, first_span_uv=6400.0)
+    assert found == pytest.approx(toggle_uv, abs=200.0)
+    assert len(runs) > 6
+
+
+@pytest.mark.parametrize("toggle_uv", [3100.0, -3100.0])
+def test_drift_bisection_inside_its_span_takes_six_runs(toggle_uv):
+    runs = []
+
+    def sign_at(current):
+        runs.append(current)
+        return int((current - 500.0) * 100.0 >= toggle_uv)
+
+    found = trim.offset_uv(sign_at, resolution_uv=200.0, first_span_uv=6400.0)
+    assert found == pytest.approx(toggle_uv, abs=100.0)
+    assert len(runs) == 6
+
+
+@pytest.mark.parametrize("step_uv", [80.0, 125.0])
+def test_step_measured_from_the_searches(step_uv):
+    converter = Linear(-6000, 0.4, step_uv)
+    low_start, high_start = converter(150.0, 0, 16), converter(850.0, 0, 16)
+    low_word = trim.transition_word(converter, 150.0, 81, 16, 0)
+    high_word = trim.transition_word(converter, 850.0, 431, 16, 0)
+    assert trim.measured_step_uv(low_start, low_word, high_start, high_word) == pytest.approx(step_uv, rel=0.06)
+    assert trim.measured_step_uv(80, 2, 430, 1) == trim.OFFSET_STEP_UV

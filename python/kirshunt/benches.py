@@ -9,7 +9,6 @@ import math
 import os
 import pathlib
 import sys
-import resource
 
 import numpy as np
 
@@ -77,26 +76,35 @@ def step_near(bench, convert_at, target, near_ma, resolution_ma):
 
 def trim_bench(bench):
     words = trimmed(bench)
+    before = bench.runs
     offset = offset_at(bench, words)
     say(f"trim: signed offset {offset:.1f} uV")
     figure("offset_uv", abs(offset))
     figure("offset_word", words.offset_word)
     figure("gain_word", words.gain_word)
+    figure("conversions", words.conversions)
+    figure("sign_runs", bench.runs - before)
 
 
 def drift(bench):
+    """Largest move of the sign toggle from 27 C and 3.3 V over the corners of the temperature and rail box.
+
+    Each point bisects +-6.4 mV to 200 uV in six sign runs; a point past the span widens it.
+    """
     reference = dict(temp=TRIM_TEMP, vrail=TRIM_RAIL)
     words = trimmed(bench, **reference)
-    start = offset_at(bench, words, first_span_uv=2000.0, resolution_uv=50.0, **reference)
+    span = dict(first_span_uv=6400.0, resolution_uv=200.0)
+    start = offset_at(bench, words, **span, **reference)
     moves = []
-    # The four corners of the temperature and rail box; the offset moves monotonically
-    # with both, so its largest move lies at one of them.
+    # The offset moves monotonically with temperature and rail, so its largest move lies at a corner of the box.
     for temp in (-40, 85):
         for rail in (3.0, 3.6):
-            found = offset_at(bench, words, first_span_uv=2000.0, resolution_uv=50.0, temp=temp, vrail=rail)
-            say(f"drift: {temp} C, {rail} V: offset {found:.1f} uV, trimmed {start:.1f} uV")
+            found = offset_at(bench, words, **span, temp=temp, vrail=rail)
+            say(f"drift: {temp} C, {rail} V: toggle at {found:.1f} uV, trimmed {start:.1f} uV")
             moves.append(abs(found - start))
     figure("offset_mv", max(moves) / 1e3)
+    figure("conversions", words.conversions)
+    figure("sign_runs", bench.runs - words.conversions)
 
 
 def gain(bench):
@@ -143,8 +151,33 @@ def railstep(bench):
     figure("error_lsb", max(abs(value - final) for value in after))
 
 
+def steady(bench):
+    """Sample held by the conversion that the searches read against the third of a continuous run."""
+    worst = 0.0
+    for current in (trim.LOW_MA, code.CENTRE_MA, trim.HIGH_MA):
+        first = bench.sampled_mv(current, 0, trim.GAIN_NOMINAL)
+        third = bench.sampled_mv(current, 0, trim.GAIN_NOMINAL, conversion=2)
+        say(f"steady: {current:g} mA, first {first:.4f} mV, third {third:.4f} mV")
+        worst = max(worst, abs(first - third))
+    figure("difference_uv", worst * 1e3)
+    figure("difference_code", worst / code.DAC_LSB_MV)
+
+
+def numerics(bench):
+    """Sample held by the searched conversion with the production tolerances against a tight reference."""
+    tight = macro.Macro(bench.folder.parent / "reference", bench.corner, bench.seed, macro.REFERENCE)
+    worst = 0.0
+    for current in (trim.LOW_MA, code.CENTRE_MA, trim.HIGH_MA):
+        production = bench.sampled_mv(current, 0, trim.GAIN_NOMINAL)
+        reference = tight.sampled_mv(current, 0, trim.GAIN_NOMINAL)
+        say(f"numerics: {current:g} mA, production {production:.4f} mV, reference {reference:.4f} mV")
+        worst = max(worst, abs(production - reference))
+    figure("difference_uv", worst * 1e3)
+    figure("difference_code", worst / code.DAC_LSB_MV)
+
+
 BENCHES = {"convert": convert, "transfer": transfer, "trim": trim_bench, "drift": drift, "gain": gain,
-           "ripple": ripple, "railstep": railstep}
+           "ripple": ripple, "railstep": railstep, "steady": steady, "numerics": numerics}
 
 
 def main(argv=None):
@@ -155,14 +188,13 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder or ROOT / "build" / "benches" / f"{args.bench}_{args.corner}")
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     bench = macro.Macro(folder / "work", args.corner, args.seed)
     try:
         BENCHES[args.bench](bench)
     except (code.GarbledCode, trim.TrimError, macro.SimulationError) as error:
         say(f"{args.bench}: {error}")
         return 1
-    say(f"{args.bench}: {bench.runs} ngspice runs, {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started:.1f} s of ngspice CPU")
+    say(f"{args.bench}: {bench.runs} ngspice runs ({bench.retries} retried), {bench.cpu_s:.1f} s of ngspice CPU")
     return 0
 
 

@@ -8,6 +8,8 @@ LSB_MA = 2.0            # one code at the shunt, in mA
 CENTRE_MA = 500.0       # sign toggle
 SHUNT_OHM = 0.1
 CODES = 512
+DAC_LSB_MV = 1.5625     # one code of top-plate differential, 0.8 V over 512
+READ_AFTER_S = 3e-9     # code outputs settle this long after VALID rises
 
 
 class GarbledCode(ValueError):
@@ -50,11 +52,11 @@ def logic_level(volts, supply):
     return None
 
 
-def read_codes(time, valid, sign, magnitude_bits, supply):
-    """Codes at the middle of each VALID pulse.
+def read_codes(time, valid, sign, magnitude_bits, supply, settle=READ_AFTER_S):
+    """Codes read settle seconds after each rising edge of VALID, with the times they were read.
 
-    magnitude_bits lists the waveforms of MAG7 down to MAG0. A pulse that is still
-    high at the end of the record is not read, since its code may not be complete.
+    magnitude_bits lists the waveforms of MAG7 down to MAG0. SIGN and MAG change on the
+    edge that raises VALID, so a record that ends sooner after that edge is not read.
     """
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) < 0):
@@ -65,21 +67,18 @@ def read_codes(time, valid, sign, magnitude_bits, supply):
     if not all(np.all(np.isfinite(wave)) for wave in waves):
         raise GarbledCode("a waveform holds a value that is not finite")
     high = waves[0] > supply / 2
-    edges = np.flatnonzero(np.diff(high.astype(int)))
-    rises = [index + 1 for index in edges if high[index + 1]]
-    falls = [index + 1 for index in edges if not high[index + 1]]
+    rises = [index + 1 for index in np.flatnonzero(np.diff(high.astype(int))) if high[index + 1]]
     codes, times = [], []
     for rise in rises:
-        after = [fall for fall in falls if fall > rise]
-        if not after:
+        when = time[rise] + settle
+        if when > time[-1]:
             break
-        middle = (time[rise] + time[after[0]]) / 2
-        bits = [logic_level(float(np.interp(middle, time, wave)), supply) for wave in waves[1:]]
+        bits = [logic_level(float(np.interp(when, time, wave)), supply) for wave in waves[1:]]
         if None in bits:
-            raise GarbledCode(f"an output bit sits between the rails at {middle * 1e9:.2f} ns")
+            raise GarbledCode(f"an output bit sits between the rails at {when * 1e9:.2f} ns")
         magnitude = int("".join(map(str, bits[1:])), 2)
         codes.append(decode(bits[0], magnitude))
-        times.append(middle)
+        times.append(when)
     return codes, times
 
 
@@ -109,3 +108,16 @@ def first_decision(time, plus_msb, minus_msb, when, supply):
     if levels == [1, 0]:
         return 0
     raise GarbledCode(f"the split-MSB controls read {levels} after the sign decision")
+
+
+def sampled_difference(time, plus, minus, when):
+    """plus - minus at time when, interpolated; the record must reach it."""
+    time = np.asarray(time, dtype=float)
+    plus, minus = np.asarray(plus, dtype=float), np.asarray(minus, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or plus.shape != time.shape or minus.shape != time.shape:
+        raise GarbledCode("the top-plate waveforms do not share the time axis")
+    if not time[0] <= when <= time[-1]:
+        raise GarbledCode(f"the record does not reach {when * 1e9:.2f} ns")
+    if not (np.all(np.isfinite(plus)) and np.all(np.isfinite(minus))):
+        raise GarbledCode("a top-plate waveform holds a value that is not finite")
+    return float(np.interp(when, time, plus) - np.interp(when, time, minus))

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import resource
 import sys
 import time
 
@@ -11,10 +12,18 @@ from .ngspice import ROOT, SimulationError
 
 CYCLE_NS = 12.5
 CONVERSION_CYCLES = 16
-RELEASE_NS = 9.0           # reset lifts while the clock is low, as the logic expects
-FIRST_EDGE_NS = 18.75      # first falling edge after the release: the sampling edge, cycle 4
-SIGN_READ_NS = FIRST_EDGE_NS + CYCLE_NS + 3.0   # DP8 or DN8 has fallen after the sign decision
-OUTPUTS = ["valid", "sign", *(f"mag{bit}" for bit in range(7, -1, -1))]
+TRACK_START_NS = 6.25      # first falling edge after reset lifts at 3 ns: SAMPLE rises
+SAMPLE_EDGE_NS = TRACK_START_NS + 5 * CYCLE_NS          # falling edge of cycle 4, after a full track
+SIGN_READ_NS = SAMPLE_EDGE_NS + CYCLE_NS + 3.0          # DP8 or DN8 has fallen after the sign decision
+TOP_READ_NS = SAMPLE_EDGE_NS + 5.5                      # switches open (4.3 ns at ss_cold), comparator not yet clocked
+VALID_RISE_NS = SAMPLE_EDGE_NS + 10 * CYCLE_NS
+DECK = ROOT / "benches" / "macro.sp"
+OUTPUTS = ["valid", "sign", *(f"mag{bit}" for bit in range(7, -1, -1)), "dp8", "dn8", "topp", "topn"]
+MAGNITUDE = [f"mag{bit}" for bit in range(7, -1, -1)]
+
+# Production settings, held to a tight reference by the numerics bench
+PRODUCTION = {"xtrtol": 7, "max_step_ns": 1.0, "options": ""}
+REFERENCE = {"xtrtol": 0, "max_step_ns": 0.005, "options": "reltol=1e-5 abstol=1e-15 chgtol=1e-17"}
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
 
 
@@ -60,119 +69,111 @@ def kit_cells(text):
 
 
 class Macro:
-    """One corner and mismatch sample of the macro, converting DC inputs from an operating point.
+    """One corner and mismatch sample of the macro, converting inputs from an operating point.
 
     The header and cell netlist come from the sign-off tool where it runs the bench
     ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); otherwise from the named corner and the block files.
-    Every conversion is a fresh run of the same deck text but for its inputs, so the
-    mismatch draw of a seed is the same in each.
+    Every run is benches/macro.sp with its own run.sp, in one folder, so the mismatch draw of
+    a seed is the same in each.
     """
 
-    def __init__(self, folder, corner="tt", seed=None):
+    def __init__(self, folder, corner="tt", seed=None, settings=None):
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.runs = 0
+        self.corner, self.seed = corner, seed
+        self.runs, self.retries, self.cpu_s = 0, 0, 0.0
+        self.settings = dict(PRODUCTION, **(settings or {}))
         given = os.environ.get("SIGNOFF_HEADER")
         if given:
-            self.header = pathlib.Path(given).read_text()
-            self.cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            header = pathlib.Path(given).read_text()
+            cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         else:
-            self.header = ngspice.header(corner, seed)
-            self.cells = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in
-                                   ("divider", "cmamp", "amp", "gainnet", "dac", "comparator"))
-        self.top = netlist_text(self.folder)
-        self.kit_cells = kit_cells(self.top)
-        self.vdd = float(re.findall(r"(?m)^\.param vdd=(\S+)", self.header)[-1])
-        self.guess = ""
+            header = ngspice.header(corner, seed)
+            cells = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in
+                              ("divider", "cmamp", "amp", "gainnet", "dac", "comparator"))
+        top = netlist_text(self.folder)
+        (self.folder / "header.sp").write_text(header)
+        (self.folder / "cells.sp").write_text(cells)
+        (self.folder / "top.sp").write_text(kit_cells(top) + "\n" + top)
+        self.vdd = float(re.findall(r"(?m)^\.param vdd=(\S+)", header)[-1])
+        self.guesses = {}          # last solution for each temperature, rail and supply
 
-    def deck(self, current_ma, offset_word, gain_word, conversions=1, vrail=None, vdd=None, temp=None, ripple_mv=0.0,
-             rail_step=None, sine=None, sign_only=False):
-        vdd = self.vdd if vdd is None else vdd
+    def inputs(self, current_ma, offset_word, gain_word, stop_ns, vrail=None, vdd=None, temp=None, ripple_mv=0.0,
+               rail_step=None, sine=None):
+        """run.sp: the parameters of benches/macro.sp for one run."""
         offset_bits = trim.offset_pins(offset_word)
         if not 0 <= gain_word <= 31:
             raise trim.TrimError(f"gain word {gain_word} is out of range")
-        last_valid_ns = FIRST_EDGE_NS + CYCLE_NS * (11 + CONVERSION_CYCLES * (conversions - 1))
-        # A full run ends 10 ns into the next track phase, whose state is the next run's guess.
-        stop_ns = last_valid_ns + 10 if not sign_only else SIGN_READ_NS + 0.5
-        outputs = ["xdut.dp8", "xdut.dn8"] if sign_only else OUTPUTS
-        lines = ["* kirshunt conversion", self.header, self.kit_cells, self.cells, self.top]
-        lines += [f".param vdd={vdd}"] + ([f".param vrail={vrail}"] if vrail is not None else [])
+        lines = []
+        if vdd is not None:
+            lines.append(f".param vdd={vdd}")
+        if vrail is not None:
+            lines.append(f".param vrail={vrail}")
         if temp is not None:
             lines.append(f".temp {temp}")
+        step_ns, rail_after, ramp_ns = rail_step if rail_step else (1e6, None, 1.0)
+        amplitude_ma, frequency_hz = sine if sine else (0.0, 1e6)
         lines += [
             f".param ishunt={current_ma * 1e-3:.9g}",
-            "vrail shp 0 {vrail}" if rail_step is None else
-            f"vrail shp 0 pwl(0 {{vrail}} {rail_step[0]}n {{vrail}} {rail_step[0] + rail_step[2]}n {rail_step[1]})",
-            "rshunt shp shn 0.1",
-            "ipa shn 0 {ishunt}" if sine is None else
-            f"ipa shn 0 dc {{ishunt}} sin({{ishunt}} {sine[0] * 1e-3:.9g} {sine[1]:.9g} {sine[2] * 1e-9:.9g} 0 0)",
-            "rrailpin shp vrailpin 1",
-            f"vavdd avdd_src 0 dc {{vdd}} sin({{vdd}} {ripple_mv / 2e3:.6g} 1meg 0 0 0)",
-            "ravdd avdd_src avdd 0.5",
-            "vvref vref_src 0 0.4",
-            "rvref vref_src vref 50",
-            "vvcm vcm_src 0 0.6",
-            "rvcm vcm_src vcm 1k",
-            "ibias avdd ibias 10u",
-            f"vclk clk_src 0 pulse(0 {{vdd}} 0 100p 100p {CYCLE_NS / 2 - 0.1}n {CYCLE_NS}n)",
-            "rclk clk_src clk 50",
-            f"vrst rst_n 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {{vdd}})",
+            f".param rail_step_ns={step_ns:g} rail_ramp_ns={ramp_ns:g} rail_after=" + (f"{rail_after:g}" if rail_after else "{vrail}"),
+            f".param sine_amplitude={amplitude_ma * 1e-3:.9g} sine_frequency={frequency_hz:.9g}",
+            f".param ripple_amplitude={ripple_mv / 2e3:.6g}",
+            ".param " + " ".join(f"ofs{bit}={(offset_bits >> bit) & 1}" for bit in range(8)),
+            ".param " + " ".join(f"gain{bit}={(gain_word >> bit) & 1}" for bit in range(5)),
+            f".csparam stop_s={stop_ns * 1e-9:.6g}",
+            f".csparam max_step_s={self.settings['max_step_ns'] * 1e-9:.6g}",
+            f".csparam xtrtol_set={self.settings['xtrtol']}",
         ]
-        for bit in range(8):
-            lines.append(f"vtofs{bit} tofs{bit} 0 {{{(offset_bits >> bit) & 1}*vdd}}")
-        for bit in range(5):
-            lines.append(f"vtgain{bit} tgain{bit} 0 {{{(gain_word >> bit) & 1}*vdd}}")
-        lines.append("xdut shp shn vrailpin avdd 0 ibias vref vcm clk rst_n "
-                     + " ".join(f"tofs{bit}" for bit in range(7, -1, -1)) + " "
-                     + " ".join(f"tgain{bit}" for bit in range(4, -1, -1)) + " "
-                     + "sign " + " ".join(f"mag{bit}" for bit in range(7, -1, -1)) + " valid kirshunt")
-        # Operating point helpers. The bootstrap capacitors and the top plates float in DC, so a
-        # 1 TOhm shunt on every node and an initial condition on each bootstrapped gate (released
-        # at t = 0) make the tracking state solvable. The guess is the state at the end of the
-        # last run, which is tracking again. Icarus runs once a process, so there is one analysis.
-        lines += [".option rshunt=1e12",
-                  *(f".ic v(xdut.xdac.xboot_{side}.{node})={{0.6 + vdd}}" for side in "pn" for node in ("gate", "ctop")),
-                  self.guess]
-        lines += [".save " + " ".join(f"v({name})" for name in outputs),
-                  ".control", f"tran 1n {stop_ns:.6g}n", "wrnodev solution.ic",
-                  "wrdata codes.txt " + " ".join(f"v({name})" for name in outputs), ".endc", ".end"]
+        if self.settings["options"]:
+            lines.append(f".option {self.settings['options']}")
         return "\n".join(lines) + "\n"
 
-    def simulate(self, deck, tracking=True):
+    def simulate(self, inputs):
+        """One run of benches/macro.sp; its state after the operating point is the guess for the next run at its conditions."""
         self.runs += 1
         (self.folder / "codes.txt").unlink(missing_ok=True)
-        started = time.monotonic()
-        # The operating point is found in one of several ways: a guess from other conditions
-        # can lead Newton astray, at ss_cold the pinned bootstrap gates stop ngspice's stepping
-        # while the plain tracking state converges, and at ss_hot only a firmer node shunt
-        # (10 GOhm, 0.06 nA on a summing node, under 3 % of a trim step) gets there.
-        pins = "\n".join(line for line in deck.splitlines() if line.startswith(".ic v(xdut.xdac"))
-        plain = deck.replace(self.guess, "") if self.guess else deck
-        loose = plain.replace(pins, "")
-        firm = loose.replace(".option rshunt=1e12", ".option rshunt=1e10 gmin=1e-11")
-        # A transient that stops on 'timestep too small' goes through with a smaller largest step.
-        tries = [deck, plain, loose, firm, deck.replace("tran 1n ", "tran 0.1n "), firm.replace("tran 1n ", "tran 0.1n ")]
-        for number, text in enumerate(dict.fromkeys(tries)):
+        (self.folder / "run.sp").write_text(inputs)
+        started, cpu = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        deck = DECK.read_text()
+        key = "\n".join(re.findall(r"(?m)^\.(?:param vdd|param vrail|temp)\b.*$", inputs))
+        guess = self.guesses.get(key) or next(reversed(self.guesses.values()), "")
+        # A guess from far-off inputs can lead Newton astray, or to a state whose transient stops
+        # on a too small timestep; then the run starts again without a guess, then with XSPICE's
+        # own trtol, and at last with a firmer node shunt (10 GOhm, 0.06 nA on a summing node,
+        # under 3 % of a trim step), which once was the only way at ss_hot.
+        ways = ([(guess, None)] if guess else []) + [("", None), ("", 0), ("$firm", None)]
+        for number, (way, xtrtol) in enumerate(ways):
+            (self.folder / "guess.sp").write_text(("" if way == "$firm" else way) + "\n")
+            text = deck.replace(".option rshunt=1e12", ".option rshunt=1e10 gmin=1e-11") if way == "$firm" else deck
+            (self.folder / "run.sp").write_text(inputs if xtrtol is None else re.sub(r"xtrtol_set=\S+", "xtrtol_set=0", inputs))
             try:
                 ngspice.run(text, self.folder, "convert")
                 break
-            except SimulationError:
-                if number == len(dict.fromkeys(tries)) - 1:
+            except SimulationError as error:
+                if number == len(ways) - 1:
                     raise
-                print(f"run {self.runs}: no operating point, again another way", file=sys.stderr, flush=True)
-        inputs = " ".join(re.findall(r"(?m)^\.param ishunt=(\S+)", deck))
-        print(f"run {self.runs}: ishunt {inputs} A, {time.monotonic() - started:.1f} s", file=sys.stderr, flush=True)
-        if self.guess and not tracking:
-            return
+                self.retries += 1
+                print(f"run {self.runs}: {error}; again another way", file=sys.stderr, flush=True)
+        spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
+        self.cpu_s += spent
+        current = " ".join(re.findall(r"(?m)^\.param ishunt=(\S+)", inputs))
+        print(f"run {self.runs}: ishunt {current} A, {spent:.1f} s CPU, {time.monotonic() - started:.1f} s",
+              file=sys.stderr, flush=True)
         solution = (self.folder / "solution.ic").read_text().splitlines()
-        self.guess = "\n".join(line.replace(".ic ", ".nodeset ", 1) for line in solution
-                               if line.startswith(".ic ") and "#" not in line)
+        self.guesses.pop(key, None)
+        self.guesses[key] = "\n".join(line.replace(".ic ", ".nodeset ", 1) for line in solution
+                                      if line.startswith(".ic ") and "#" not in line)
+
+    def table(self):
+        return ngspice.read_table(self.folder / "codes.txt", OUTPUTS)
 
     def codes(self, current_ma, offset_word, gain_word, conversions=1, **conditions):
-        self.simulate(self.deck(current_ma, offset_word, gain_word, conversions, **conditions))
-        table = ngspice.read_table(self.folder / "codes.txt", OUTPUTS)
+        """Codes of consecutive conversions, the first after a full track from the operating point."""
+        stop_ns = VALID_RISE_NS + CONVERSION_CYCLES * CYCLE_NS * (conversions - 1) + code.READ_AFTER_S * 1e9 + 0.5
+        self.simulate(self.inputs(current_ma, offset_word, gain_word, stop_ns, **conditions))
+        table = self.table()
         vdd = conditions.get("vdd") or self.vdd
-        found, _ = code.read_codes(table["time"], table["valid"], table["sign"], [table[f"mag{bit}"] for bit in range(7, -1, -1)], vdd)
+        found, _ = code.read_codes(table["time"], table["valid"], table["sign"], [table[name] for name in MAGNITUDE], vdd)
         if len(found) != conversions:
             raise code.GarbledCode(f"{len(found)} codes came out of {conversions} conversions")
         return found, table
@@ -182,7 +183,14 @@ class Macro:
 
     def sign(self, current_ma, offset_word, gain_word, **conditions):
         """The first decision of a conversion alone, read from the split-MSB switching: 1 when the code is 256 or more."""
-        self.simulate(self.deck(current_ma, offset_word, gain_word, sign_only=True, **conditions), tracking=False)
-        table = ngspice.read_table(self.folder / "codes.txt", ["dp8", "dn8"])
+        self.simulate(self.inputs(current_ma, offset_word, gain_word, SIGN_READ_NS + 0.5, **conditions))
+        table = self.table()
         return code.first_decision(table["time"], table["dp8"], table["dn8"], SIGN_READ_NS * 1e-9,
                                    conditions.get("vdd") or self.vdd)
+
+    def sampled_mv(self, current_ma, offset_word, gain_word, conversion=0, **conditions):
+        """Top-plate differential held by a conversion, in mV, read before its first decision."""
+        when_ns = TOP_READ_NS + CONVERSION_CYCLES * CYCLE_NS * conversion
+        self.simulate(self.inputs(current_ma, offset_word, gain_word, when_ns + 0.3, **conditions))
+        table = self.table()
+        return code.sampled_difference(table["time"], table["topp"], table["topn"], when_ns * 1e-9) * 1e3

@@ -32,7 +32,7 @@ def main(argv=None):
                                sine=(AMPLITUDE_MA, FREQUENCY_HZ, 0.0))
     _, times = code.read_codes(table["time"], table["valid"], table["sign"],
                                [table[f"mag{bit}"] for bit in range(7, -1, -1)], bench.vdd)
-    sampled = [time - (14.5 - 4.5) * macro.CYCLE_NS * 1e-9 for time in times]
+    sampled = [time - code.READ_AFTER_S - (macro.VALID_RISE_NS - macro.SAMPLE_EDGE_NS) * 1e-9 for time in times]
     print(f"{'valid (ns)':>10} {'input (mA)':>11} {'code':>5} {'ideal':>6}")
     for value, when, sample in zip(codes, times, sampled):
         current = code.CENTRE_MA + AMPLITUDE_MA * math.sin(2 * math.pi * FREQUENCY_HZ * sample)

@@ -13,7 +13,7 @@ MODEL_FOLDER = "ihp-sg13g2/libs.tech/ngspice/models"
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters|"
-                   r"could not find a valid modelname", re.M)
+                   r"could not find a valid modelname|source stepping failed", re.M)
 
 
 class SimulationError(RuntimeError):

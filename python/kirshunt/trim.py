@@ -10,8 +10,8 @@ LOW_CODE, HIGH_CODE = 81, 431        # the codes that start at 150 and 850 mA
 OFFSET_STEP_UV = 100.0               # one offset word at the shunt
 GAIN_STEP_PCT = 0.25
 GAIN_NOMINAL = 16
-SPAN = 4                             # words either side of the estimate
-REPEAT_STEPS = 2                     # a larger gain step is followed by a second search
+REPEAT_STEPS = 4                     # a larger gain step is followed by a second search
+CONVERSIONS = 12                     # most conversions a trim may take
 
 
 class TrimError(RuntimeError):
@@ -40,12 +40,14 @@ def half_up(value):
 
 
 class Counter:
-    """Wraps a converter convert(current_ma, offset_word, gain_word) -> code and counts its calls."""
+    """Wraps a converter convert(current_ma, offset_word, gain_word) -> code, counts its calls and bounds them."""
 
-    def __init__(self, convert):
-        self.convert, self.calls = convert, 0
+    def __init__(self, convert, limit=None):
+        self.convert, self.calls, self.limit = convert, 0, limit
 
     def __call__(self, current_ma, offset_word, gain_word):
+        if self.limit is not None and self.calls >= self.limit:
+            raise TrimError(f"the search needs more than {self.limit} conversions")
         self.calls += 1
         found = self.convert(current_ma, offset_word, gain_word)
         if not isinstance(found, int) or not 0 <= found < code.CODES:
@@ -53,88 +55,111 @@ class Counter:
         return found
 
 
-def transition_word(convert, current_ma, target, gain_word, estimate, walk=3):
+def transition_word(convert, current_ma, target, gain_word, estimate, known=()):
     """Smallest offset word that lifts the code at current_ma to target or above.
 
-    The code rises with the word. A good estimate is off by a word or two, so the
-    search first walks from it a word at a time; past walk words it brackets the
-    transition SPAN words either side and bisects, moving the bracket outward where
-    the estimate was far off.
+    The code rises with the word, about half a code a word. Each conversion narrows a
+    bracket of words below and at or above the transition, and the next word is taken
+    from the slope seen so far (known holds (word, code) pairs already converted), so a
+    good estimate costs two or three conversions.
     """
+    seen = dict(known)
+    below = above = None
+    for word, found in seen.items():
+        if found < target and (below is None or word > below):
+            below = word
+        if found >= target and (above is None or word < above):
+            above = word
     word = min(max(estimate, -127), 127)
-    found = convert(current_ma, word, gain_word)
-    for _ in range(2):
-        # Two words a code: a code further off moves the estimate, since the step may not be exactly 100 uV.
-        if found in (target - 1, target):
-            break
-        moved = min(max(word + 2 * (target - found) - 1, -127), 127)
-        if moved == word:
-            break
-        word, found = moved, convert(current_ma, moved, gain_word)
-    above = found >= target
-    for _ in range(walk):
-        neighbour = word - 1 if above else word + 1
-        if not -127 <= neighbour <= 127:
-            break
-        neighbour_above = convert(current_ma, neighbour, gain_word) >= target
-        if neighbour_above != above:
-            return word if above else neighbour
-        word = neighbour
-    return _bracketed(convert, current_ma, target, gain_word, word)
-
-
-def _bracketed(convert, current_ma, target, gain_word, estimate):
-    low, high = max(estimate - SPAN, -127), min(estimate + SPAN, 127)
-    while convert(current_ma, low, gain_word) >= target:
-        if low == -127:
-            raise TrimError(f"the code at {current_ma:g} mA stays at {target} or above down to word -127")
-        low, high = max(low - 2 * SPAN, -127), low
-    while convert(current_ma, high, gain_word) < target:
-        if high == 127:
-            raise TrimError(f"the code at {current_ma:g} mA stays under {target} up to word 127")
-        low, high = high, min(high + 2 * SPAN, 127)
-    while high - low > 1:
-        middle = (low + high) // 2
-        if convert(current_ma, middle, gain_word) >= target:
-            high = middle
+    while True:
+        if word not in seen:
+            seen[word] = convert(current_ma, word, gain_word)
+        if seen[word] < target:
+            below = word if below is None else max(below, word)
         else:
-            low = middle
-    return high
+            above = word if above is None else min(above, word)
+        if below is not None and above is not None and above - below == 1:
+            return above
+        if above == -127:
+            raise TrimError(f"the code at {current_ma:g} mA is {target} or above down to word -127")
+        if below == 127:
+            raise TrimError(f"the code at {current_ma:g} mA stays under {target} up to word 127")
+        word = _next_word(seen, target, below, above)
 
 
-def trim(convert):
+def _next_word(seen, target, below, above):
+    """Word to convert next: a straight line through every code seen, kept inside the bracket."""
+    words = sorted(seen)
+    codes = [seen[word] + 0.5 for word in words]
+    slope = 2.0                                  # words a code
+    if len(set(codes)) > 1:
+        mean_word, mean_code = sum(words) / len(words), sum(codes) / len(codes)
+        spread = sum((found - mean_code) ** 2 for found in codes)
+        slope = sum((word - mean_word) * (found - mean_code) for word, found in zip(words, codes)) / spread
+        slope = min(max(slope, 0.5), 8.0)
+        guess = mean_word + slope * (target - mean_code)
+    else:
+        guess = words[0] + slope * (target - codes[0])
+    word = round(guess)
+    if below is not None and above is not None:
+        # A narrow bracket is halved, since the line cannot place the step within a code.
+        return (below + above) // 2 if above - below <= 4 else min(max(word, below + 1), above - 1)
+    if below is not None:
+        word = max(word, below + 1)
+    if above is not None:
+        word = min(word, above - 1)
+    return min(max(word, -127), 127)
+
+
+def trim(convert, limit=CONVERSIONS):
     """Offset and gain words from conversions at 150 and 850 mA alone.
 
     A gain step pivots the transfer about the 500 mA sign toggle, so it moves the two
     transitions' words in opposite directions while the offset word moves both alike.
     """
-    counted = Counter(convert)
+    counted = Counter(convert, limit)
     gain_word = GAIN_NOMINAL
     first_error_pct = None
     # A code c at word 0 puts the transition between 2 (target - c - 1) and 2 (target - c) words.
-    low_estimate = 2 * (LOW_CODE - counted(LOW_MA, 0, gain_word)) - 1
-    high_estimate = 2 * (HIGH_CODE - counted(HIGH_MA, 0, gain_word)) - 1
+    low_start = counted(LOW_MA, 0, gain_word)
+    high_start = counted(HIGH_MA, 0, gain_word)
+    low_known, high_known = [(0, low_start)], [(0, high_start)]
+    low_estimate = 2 * (LOW_CODE - low_start) - 1
+    high_estimate = 2 * (HIGH_CODE - high_start) - 1
+    step_uv = OFFSET_STEP_UV
+    span_uv = (HIGH_MA - LOW_MA) * code.SHUNT_OHM * 1e3
     for attempt in range(2):
-        low_word = transition_word(counted, LOW_MA, LOW_CODE, gain_word, low_estimate)
-        high_word = transition_word(counted, HIGH_MA, HIGH_CODE, gain_word, high_estimate)
-        span_uv = (HIGH_MA - LOW_MA) * code.SHUNT_OHM * 1e3
-        gain_error_pct = (low_word - high_word) * OFFSET_STEP_UV / span_uv * 100
+        low_word = transition_word(counted, LOW_MA, LOW_CODE, gain_word, low_estimate, low_known)
+        high_word = transition_word(counted, HIGH_MA, HIGH_CODE, gain_word, high_estimate, high_known)
+        if not attempt:
+            step_uv = measured_step_uv(low_start, low_word, high_start, high_word)
+        low_known = high_known = ()
+        gain_error_pct = (low_word - high_word) * step_uv / span_uv * 100
         first_error_pct = gain_error_pct if first_error_pct is None else first_error_pct
-        step = half_up(gain_error_pct / GAIN_STEP_PCT)
-        new_gain = min(max(gain_word - step, 0), 31)
+        new_gain = min(max(gain_word - half_up(gain_error_pct / GAIN_STEP_PCT), 0), 31)
         # The offset word is the mean of the two, which a gain step about the sign toggle leaves
         # alone; only a large step, whose pivot error could show, is searched again.
-        if attempt:
+        if attempt or abs(new_gain - gain_word) <= REPEAT_STEPS:
+            gain_word = gain_word if attempt else new_gain
             break
-        if abs(new_gain - gain_word) <= REPEAT_STEPS:
-            gain_word = new_gain
-            break
-        moved = (new_gain - gain_word) * GAIN_STEP_PCT / 100 * (code.CENTRE_MA - LOW_MA) / code.LSB_MA * 2
-        low_estimate, high_estimate = half_up(low_word + moved), half_up(high_word - moved)
+        # Each search returned the first word past its transition, half a word late on average.
+        moved = (new_gain - gain_word) * GAIN_STEP_PCT / 100 * span_uv / 2 / step_uv
+        low_estimate, high_estimate = math.ceil(low_word - 0.5 + moved), math.ceil(high_word - 0.5 - moved)
         gain_word = new_gain
-    # Each search returns the first word past its transition, half a word late on average.
     offset_word = min(max(half_up((low_word + high_word - 1) / 2), -127), 127)
     return Trim(offset_word, gain_word, low_word, high_word, first_error_pct, counted.calls)
+
+
+def measured_step_uv(low_start, low_word, high_start, high_word):
+    """Offset step at the shunt from how far each search moved the code from word 0.
+
+    Below eight codes of travel the count is too coarse, and the nominal step stands.
+    """
+    codes = abs(LOW_CODE - low_start - 0.5) + abs(HIGH_CODE - high_start - 0.5)
+    words = abs(low_word - 0.5) + abs(high_word - 0.5)
+    if codes < 8 or words < 1:
+        return OFFSET_STEP_UV
+    return 200.0 * codes / words
 
 
 def transition_current(convert_at, target, near_ma, resolution_ma, first_span_ma=3.0, widest_ma=300.0):
@@ -166,4 +191,4 @@ def offset_uv(sign_at, resolution_uv=10.0, first_span_uv=300.0):
     """Shunt voltage of the sign toggle less 50 mV, in uV (signed). sign_at(current_ma) is 1 for codes of 256 and up."""
     per_ma = code.SHUNT_OHM * 1e3
     found = transition_current(sign_at, 1, code.CENTRE_MA, resolution_uv / per_ma, first_span_uv / per_ma)
-    return (found - code.CENTRE_MA) * code.SHUNT_OHM * 1e3
+    return (found - code.CENTRE_MA) * per_ma

@@ -1,0 +1,79 @@
+kirshunt whole macro from one operating point, as the search benches run it
+* python/kirshunt/macro.py writes the included files into the run folder: the corner header, the
+* cells, the top level with its logic, and run.sp with the inputs, trim pins and run length.
+.include header.sp
+.include cells.sp
+.include top.sp
+.include run.sp
+
+* RAIL, SHUNT AND LOAD
+* The rail steps from vrail to rail_after at rail_step_ns; the default step lies past every run.
+vrail shp 0 pwl(0 {vrail} {rail_step_ns*1n} {vrail} {(rail_step_ns + rail_ramp_ns)*1n} {rail_after})
+rshunt shp shn 0.1
+ipa shn 0 dc {ishunt} sin({ishunt} {sine_amplitude} {sine_frequency} 0 0 0)
+rrailpin shp vrailpin 1
+
+* SUPPLIES AND REFERENCES
+vavdd avdd_src 0 dc {vdd} sin({vdd} {ripple_amplitude} 1meg 0 0 0)
+ravdd avdd_src avdd 0.5
+vvref vref_src 0 0.4
+rvref vref_src vref 50
+vvcm vcm_src 0 0.6
+rvcm vcm_src vcm 100
+ibias avdd ibias 10u
+
+* CLOCK AND RESET
+* Reset lifts in the first clock-high phase, so the first falling edge starts the first track. The
+* clock starts low because the clock gate's latch has no operating point while the clock is high.
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 6.15n 12.5n)
+rclk clk_src clk 50
+vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
+
+* TRIM PINS
+vtofs7 tofs7 0 {ofs7*vdd}
+vtofs6 tofs6 0 {ofs6*vdd}
+vtofs5 tofs5 0 {ofs5*vdd}
+vtofs4 tofs4 0 {ofs4*vdd}
+vtofs3 tofs3 0 {ofs3*vdd}
+vtofs2 tofs2 0 {ofs2*vdd}
+vtofs1 tofs1 0 {ofs1*vdd}
+vtofs0 tofs0 0 {ofs0*vdd}
+vtgain4 tgain4 0 {gain4*vdd}
+vtgain3 tgain3 0 {gain3*vdd}
+vtgain2 tgain2 0 {gain2*vdd}
+vtgain1 tgain1 0 {gain1*vdd}
+vtgain0 tgain0 0 {gain0*vdd}
+
+xdut shp shn vrailpin avdd 0 ibias vref vcm clk rst_n
++ tofs7 tofs6 tofs5 tofs4 tofs3 tofs2 tofs1 tofs0 tgain4 tgain3 tgain2 tgain1 tgain0
++ sign mag7 mag6 mag5 mag4 mag3 mag2 mag1 mag0 valid kirshunt
+
+* OPERATING POINT
+* Reset holds the sampling switches open, so the top plates float in DC. Their gates are pinned
+* on for the operating point and let go at t = 0, so the plates start on the amplifier outputs
+* as if just sampled, and the bootstrap capacitors start charged. The gate of the device that
+* lifts each switch gate floats while it is pinned, so it is pinned to keep that device off.
+* Every node gets a 1 TOhm shunt for the nodes that float until the switches settle.
+.option rshunt=1e12
+.ic v(xdut.xdac.xboot_p.gate)={0.6 + vdd} v(xdut.xdac.xboot_p.ctop)={vdd} v(xdut.xdac.xboot_p.z)={0.6 + vdd}
+.ic v(xdut.xdac.xboot_n.gate)={0.6 + vdd} v(xdut.xdac.xboot_n.ctop)={vdd} v(xdut.xdac.xboot_n.z)={0.6 + vdd}
+.include guess.sp
+
+.save v(valid) v(sign) v(mag7) v(mag6) v(mag5) v(mag4) v(mag3) v(mag2) v(mag1) v(mag0)
+.save v(xdut.dp8) v(xdut.dn8) v(xdut.topp) v(xdut.topn)
+
+.control
+set num_threads=1
+if xtrtol_set > 0
+  set xtrtol = $&xtrtol_set
+end
+* The state just after the operating point is the next run's guess. A separate op would leave
+* the co-simulated logic dead for the transient.
+stop when time > 1e-11
+tran 1n $&stop_s 0 $&max_step_s
+wrnodev solution.ic
+delete all
+resume
+wrdata codes.txt v(valid) v(sign) v(mag7) v(mag6) v(mag5) v(mag4) v(mag3) v(mag2) v(mag1) v(mag0) v(xdut.dp8) v(xdut.dn8) v(xdut.topp) v(xdut.topn)
+.endc
+.end
