@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. They worked cases by hand. A second review of the plan added cases C1 to C3. Each line gives the failing case, its severity, what the design does about it, and the run or test that covers it. Benches are named as in the sign-off configuration, and their figures are in the README.
+The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. They worked cases by hand. A second review of the plan added cases C1 to C3. A review of the first transistor-level cut added R11 to R22, each with a failing case measured on that cut. Each line gives the failing case, its severity, what the design does about it, and the run or test that covers it. Benches are named as in the sign-off configuration, and their figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,63 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - hidden
      - C_f and the amplifier's gain-bandwidth are sized together for a simulated closed-loop -3 dB frequency near 1.5 MHz.
      - bench ``noise`` prints ``f3db_mhz``; an own row holds it between 1.2 and 1.9 MHz
+   * - R11
+     - The differential loop gain at 100 Hz was 36 to 38 dB, so 1/T (1.3 to 1.7 % of gain) moved with temperature after the 27 C trim and the gain error reached 0.67 % at ss_hot.
+     - blocks gain
+     - Cascoded first stage under the Miller stage. A telescopic stack needs about 1.11 V at ss_hot, so the cascode is folded. Loop gain is 65 to 69 dB at the four corners (schematic, loops bench).
+     - row ``amp_loop_gain`` (``loops.loopgain_db``, at least 60 dB) at every corner; row ``gain_error``
+   * - R12
+     - The comparator was clocked through tracking and kicked the top plates with a charge whose sign follows its last decision, which trim cannot remove.
+     - blocks offset, hidden
+     - The comparator clock passes sg13g2_lgcp_1, enabled by the logic for the nine decisions only, and a kit buffer after it restores a sharp edge.
+     - bench ``track`` prints ``kick_error_uv``; row ``sampling_kick`` (at most 78 uV at the DAC, 10 uV at the shunt)
+   * - R13
+     - Every bench read the first conversion after an operating point, which continuous conversion never produces.
+     - false results
+     - Reset holds the switches open, the operating point leaves the top plates on the amplifier outputs as if just sampled, and the first track lasts the full five cycles. The remaining difference is 0.31 code at tt (150 and 850 mA): the kick at each track start decays through R_f and C_f in about 106 ns, so continuous conversion keeps a memory of earlier kicks. Not yet mended (pending).
+     - bench ``steady``, row ``steady_state`` (at most 0.1 code), listed as unmet
+   * - R14
+     - DAC unit capacitors copied with m= shared one mismatch draw at a unit's sigma.
+     - false results
+     - Every bit is one cap_cmim whose area and perimeter equal its units.
+     - bench ``dac_match`` (10 samples), row ``dac_msb_matching`` on the sigma of the MSB ratio (hand figure 0.070 %)
+   * - R15
+     - CI took 100 minutes and cut the trim and drift runs by time.
+     - blocks the CI check
+     - No run is cut by time. Trims take at most 12 conversions (a bound by count), the offset figure 5 sign runs, each drift point 6. Runs start from the previous run's state just after its operating point. xtrtol = 7 is used as the numerics row allows.
+     - ``make benchmark``; each search bench prints its run counts; CI time in the README
+   * - R16
+     - The track bench held the comparator clock at 0 V and drove SAMPLE from a PWL.
+     - hidden
+     - The track bench instantiates the whole macro, so SAMPLE and the comparator clock come from the logic, the clock gate and the kit buffers.
+     - bench ``track`` at every corner, rows ``track_settling`` and ``sampling_kick``
+   * - R17
+     - A telescopic first stage under the second stage's gate level has no headroom at ss.
+     - blocks gain
+     - Folded cascode, second stage sized so every first-stage device keeps at least 50 mV over VDSsat.
+     - row ``amp_headroom`` (``loops.headroom_mv``, 51 to 68 mV over the corners)
+   * - R18
+     - The 1 um2 weak-inversion trim units made the trim DAC non-monotonic in most ten-sample runs.
+     - costs offset margin, hidden
+     - One lv PMOS array of 6 um2 units (about 3 % a unit) feeds both the source and the sink through an hv mirror, so mirror error scales the step and cannot break monotonicity.
+     - bench ``trimdac`` (every word, 10 samples), row ``trim_dac_monotonic`` (DNL above -1 step)
+   * - R19
+     - The one-word search resolution leaves up to 100 uV of offset.
+     - costs offset margin
+     - The budget carries 100 uV for the word. The step is measured from the searches and used for the gain estimate. The gain-word vernier is not used, since the offset row did not need it on the schematic.
+     - ``tests/test_trim.py`` (nulls just past a whole word, with and without gain error); row ``offset_after_trim``
+   * - R20
+     - A drift bisection whose decisions all go one way read as the end of its span.
+     - false results
+     - A bisection checks the end when every decision went one way and widens its span tenfold if the step lies beyond. Drift points span +-6.4 mV in six runs.
+     - ``tests/test_trim.py`` (transitions outside the first span in both directions); row ``offset_drift``
+   * - R21
+     - With SAMPLE high through reset the bootstrap capacitors never charged, and the first code after power-up was wrong at ss_cold.
+     - blocks the CI check
+     - Reset holds the switches open with the bottom plates in the sampling pattern, and the first falling edge after reset starts a full-length track.
+     - ``make rtl-test``; bench ``first_valid``, row ``first_valid`` at tt and ss_cold
+   * - R22
+     - Whole-macro codes moved by up to two with simulator tolerances and with the path to the operating point.
+     - false results
+     - The top plates start on the amplifier outputs, not wherever the operating point leaves them. The production settings (default reltol, xtrtol = 7, 1 ns largest step) are held to a tight reference.
+     - bench ``numerics``, row ``numerics`` (at most 0.1 code) at tt and ss_cold

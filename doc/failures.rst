@@ -31,7 +31,7 @@ Converter back end
 - **DAC gain 8.5 % low.** A 16 um comparator pair and a 10 um sampling switch loaded the top plates. At 3 um and 6 um and 20 fF of wiring the loss is 2.3 %, which R_f now absorbs (R_nom 152.9 kOhm instead of 156 kOhm).
 - **Precharge kickback trapped at sampling.** SAMPLE fell on the edge that starts the comparator's precharge. The DAC delays its own switch turn-off by about 3 ns.
 - **Bootstrap turn-off pulling the input.** A strong input device pulled the bootstrap charge out of the input as the switch opened, a 230 mV dip and 4 mV of signal-dependent error. The device is now weak (0.4 mV).
-- **First conversion after reset at ss_cold (open).** SAMPLE is high through reset, so the bootstrap capacitors never charge and the first conversion reads wrong at ss_cold. The benches start from a charged bootstrap. It is listed as pending.
+- **First conversion after reset at ss_cold.** SAMPLE was high through reset, so the bootstrap capacitors never charged and the first code after power-up was 15 against 360 at ss_cold. Reset now holds the switches open, so the capacitors charge, and the first falling edge after reset starts a full track (bench ``first_valid``, error 0 at tt and ss_cold).
 
 Whole macro
 -----------
@@ -39,7 +39,28 @@ Whole macro
 - **Simulation too slow for the search benches.** A conversion took 40 s. The bottom-plate drivers lost their non-overlap NOR pairs (eight devices a bit), the code pins are driven from the logic bridges, and the sign transition is read from the split-MSB controls after the first decision, which ends a run at 85 ns.
 - **Whole check far over its time.** The first full run started 90 trims at about 5.5 minutes each on 8 cores, which put the whole check past two hours. The first conversion after reset now samples at the first falling edge, since tracking has gone on through reset, so a run from an operating point ends at 158 ns (sign alone at 34 ns) instead of 215 ns. Trims take one search round unless the gain word moves by more than two steps, the drift run takes the four corners of the temperature and rail box, and the ripple run five conversions.
 - **Looser simulator tolerances changed codes.** chgtol, vntol and abstol loosened tenfold halved the time points, but transfer codes then moved by up to two codes, not monotonically. The whole-macro runs are back at ngspice's default tolerances.
-- **First conversion from an operating point is not the continuous one (open).** Near 150 and 850 mA the first conversion reads one code further from the centre than the following ones. The searches read first conversions. The cause is not found; it is listed as pending.
+- **First conversion from an operating point is not the continuous one (cause found, open).** With the top plates started on the amplifier outputs and a full first track, the first conversion still samples 0.18 % more magnitude than the third of a continuous run (0.31 code at 150 and 850 mA, tt). Each track start kicks the amplifier output by about 2 mV, and the kick decays through R_f and C_f with about 106 ns, so continuous conversion carries the memory of earlier kicks. Listed as pending. The earlier note follows.
+- **First conversion from an operating point, first cut.** Near 150 and 850 mA the first conversion reads one code further from the centre than the following ones. The searches read first conversions. The cause is not found; it is listed as pending.
 - **Gain error after trim at the hot corners (open).** Trimmed at 27 C, the slope is 0.67 % off at ss_hot and 0.62 % at ff_hot (gain bench of this landing, schematic), against 0.5 %. The amplifier's 36 dB of loop gain is the first suspect; not yet mended.
 - **Offset after trim above 200 uV with mismatch (open).** Up to 220 uV over 29 of 90 runs of the trim bench (schematic). The mean of the 150 and 850 mA transitions is not the sign toggle once the DAC is mismatched; not yet mended.
 - **AVDD source at 0 V in the transient.** The ripple source was written with a zero offset, so AVDD fell to 0 V after the operating point. The offset is now {vdd}.
+
+Corners and mismatch
+--------------------
+
+- **Telescopic first stage had no room at ss_hot.** The stack needs about 1.11 V at 85 C against AVDD of 1.08 V. The cascode is folded, with only the fold source and the PMOS cascode above the first-stage output.
+- **Wide second stage ate phase.** A 56/1 output device, sized for headroom, put enough gate capacitance on the first-stage output to cost 24 degrees at 20 MHz. A 32/0.4 device gives the same VSG with a quarter of the gate area.
+- **CMFB margin of 37 degrees.** The large fold-source gates put the CMX pole near the common-mode crossing. Doubling the sense tails and the CMX diode moved it away (52 to 58 degrees).
+- **Trim bus cascode did nothing.** A cascode fixes its source, not its drain, so the bus stayed at 0.88 V. Each bit now steers its source with a PMOS pass device or dumps it on VCM.
+- **lv PMOS trim mirror leaked at word 0.** 0.34 nA at ff_hot through the output device at VSG near zero, against a 2.5 nA step. The mirror is hv (45 pA).
+- **Trim step spread of 12 % between samples.** The small hv units of the reference chain set it. Larger units bring it to 7 %.
+- **Band limit at ss_hot (open).** 1.087 MHz against 1.2 MHz. The rsil and cmim spread between ss_hot and ff_hot exceeds the width of the 1.2 to 1.9 MHz window, so C_f cannot place both ends (listed as pending).
+- **Sink matching over budget.** 0.247 % (3 sigma) against 0.24 %. The sinks are 2000 um2 each instead of 1500 (0.225 %).
+- **d_cosim drives every output low at the operating point.** The four bits that reset high read 0, so the held top plates jumped 0.2 V at t = 0. Those outputs leave the logic inverted and pass kit inverters.
+- **One Icarus per process.** A second d_cosim instance of the same compiled logic refuses to run, and an ``op`` before ``tran`` leaves the co-simulated logic dead. The first-code bench runs one input per run, and the whole-macro deck takes its state just after the operating point by stopping the transient at 10 ps rather than by a separate ``op``.
+- **Guess from the end of a run.** The state at the end of a conversion, used as the next operating point's guess, sent ngspice into source stepping on every run. The state just after the operating point is used instead (15 iterations).
+- **Slow gated clock edge.** sg13g2_lgcp_1 alone gave the comparator a 0.25 ns edge, and whole-macro runs stopped on a too small timestep in the regeneration. A kit buffer after the gate restores the edge.
+- **Clock high at the operating point.** The clock gate's latch has no operating point while the clock is high, so the whole-macro runs start with the clock low.
+- **Metastable decisions stop the simulator.** With the comparator input within microvolts of zero, the regeneration can stop on a too small timestep. The run is repeated without a guess, then with XSPICE's own trtol (listed).
+- **Track bench operating point at ss_cold.** It came out as NaN with the VCM source through 1 kOhm. 100 Ohm converges, and the whole-macro deck uses it too.
+- **Trim searches took too many conversions.** A fixed two words a code walked one word at a time when the trim step was 10 % off. The searches now fit a line through every code seen and halve narrow brackets, and the trim measures the step from how far the codes moved (at most 12 conversions, 6 to 10 typical in unit tests).

@@ -29,7 +29,7 @@ def main(argv=None):
     print(f"offset word {offset_word}, gain word {gain_word}")
 
     codes, table = bench.codes(code.CENTRE_MA, offset_word, gain_word, conversions=CONVERSIONS,
-                               sine=(AMPLITUDE_MA, FREQUENCY_HZ, 0.0))
+                               sine=(AMPLITUDE_MA, FREQUENCY_HZ))
     _, times = code.read_codes(table["time"], table["valid"], table["sign"],
                                [table[f"mag{bit}"] for bit in range(7, -1, -1)], bench.vdd)
     sampled = [time - code.READ_AFTER_S - (macro.VALID_RISE_NS - macro.SAMPLE_EDGE_NS) * 1e-9 for time in times]

@@ -63,11 +63,15 @@ make main     # the whole macro at typical: trim, then 500 mA with a 200 mApp, 4
 make test     # unit tests, then the whole sign-off on every configuration in signoff/
 ```
 
-`make main` prints the trim words and one code per conversion against the input, and writes `build/main/codes.png`. It takes about 8 minutes on one core, since every conversion is a transistor-level run with the logic co-simulated in Icarus (about 15 to 20 s a conversion).
+`make main` prints the trim words and one code per conversion against the input, and writes `build/main/codes.png`. It takes several minutes on one core, since every conversion is a transistor-level run with the logic co-simulated in Icarus.
+
+Two more targets serve the design work. `make benchmark` prints the CPU time of one conversion and of one trim at tt and ss_cold, with their run counts. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the sign-off corners leave out (`crossings/crossings.toml`) and writes `doc/crossings.rst`.
 
 ## Conversion
 
-A conversion takes 16 cycles of the 80 MHz clock. The top plates track the amplifier for five cycles and are sampled on the falling edge of cycle 4. Nine decisions follow, one a cycle, on the rising edges of cycles 5 to 13; the first is the sign. SIGN and MAG change on the falling edge of cycle 14, when VALID rises for one cycle. The converter tracks through reset, so the first conversion after RST_N rises samples on the first falling edge and gives its code 125 ns later.
+A conversion takes 16 cycles of the 80 MHz clock. The top plates track the amplifier for five cycles and are sampled on the falling edge of cycle 4. Nine decisions follow, one a cycle, on the rising edges of cycles 5 to 13, and the first is the sign. The comparator clock passes a kit clock-gate cell that the logic enables for these nine cycles only, so the comparator rests in reset while the top plates track and open. SIGN and MAG change on the falling edge of cycle 14, when VALID rises for one cycle.
+
+Reset holds the sampling switches open with the bottom plates in the sampling pattern, so the bootstrap capacitors charge. The first falling edge after RST_N rises starts a full five-cycle track, and the first VALID, 187.5 ns after that edge, carries a good code.
 
 | pin | direction | function |
 |---|---|---|
