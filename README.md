@@ -23,36 +23,41 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the runs named, at the corners of the sign-off configuration: tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, rail 3.0 V), ss_hot (1.08 V, 85 °C, rail 3.0 V) and ff_hot (1.32 V, 85 °C, rail 3.6 V). The whole of CI runs every row at every corner it names, and prints the table; `signoff/pending` lists what is not met yet.
+Every figure below is from the schematic (no block is drawn yet) and from one `signoff run` of this design in a clean clone (the whole of `make test`), at the corners of the sign-off configuration: tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, rail 3.0 V), ss_hot (1.08 V, 85 °C, rail 3.0 V) and ff_hot (1.32 V, 85 °C, rail 3.6 V). Whole-macro figures are read on the first conversion after an operating point, which differs from continuous conversion (row steady state). `signoff/pending` lists what is not met.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| transfer, after trim | ≤ 1 LSB | 1 LSB at tt (17 currents, offset word 5, gain word 14) | `python3 -m kirshunt.benches transfer --corner tt`, schematic |
-| conversion, untrimmed | ≤ 8 LSB | 3 LSB at tt and ff_hot; slope error 0 %, offset -0.6 mV at tt | `signoff sim ... convert`, `python3 -m kirshunt.benches convert --corner ff_hot`, schematic |
-| strobe period | 199 to 201 ns | 200 ns at tt | same run |
-| offset after trim | ≤ 200 µV | 23 µV at tt, without mismatch | `python3 -m kirshunt.benches trim`, schematic |
-| gain error after trim | ≤ 0.5 % | 0.21 % at tt (earlier timing); 0.14 % ss_cold, 0.67 % ss_hot and 0.62 % ff_hot (missed) | `signoff sim ... gain`, schematic |
-| supply ripple | ≤ 1 LSB rms | 0.32 ss_hot, 0 ff_hot | `signoff sim ... ripple`, schematic |
-| rail step, other corners | ≤ 1 LSB | 0 LSB at ss_cold and ss_hot | `signoff sim ... railstep`, schematic |
-| conversion at ss_hot | ≤ 8 LSB | 4 LSB | `signoff sim ... convert --corner ss_hot`, schematic |
-| rail step | ≤ 1 LSB | 0 LSB at tt | `signoff sim ... railstep --corner tt`, schematic |
-| power | ≤ 3.2 mW | 1.28 mW at tt (0.93 mW from the rail side, 0.35 mW from AVDD) | `signoff sim ... power --corner tt`, gate-level logic, schematic |
-| noise, 1 kHz to 20 MHz | ≤ 300 µV rms | 126 tt, 104 ss_cold, 131 ss_hot, 148 ff_hot | `signoff sim ... noise`, schematic, an estimate from .noise |
-| amplifier loop phase margin | ≥ 60° | 89 tt, 88 ss_cold, 89 ss_hot, 92 ff_hot | `signoff sim ... loops`, schematic |
-| CMFB loop phase margin | ≥ 45° | 61 tt, 60 ss_cold, 68 ss_hot, 62 ff_hot | same runs |
-| divider loop phase margin | ≥ 45° | 57 tt, 56 ss_cold, 57 ss_hot, 62 ff_hot | same runs |
-| start-up | ≤ 10 µs | 1.1 tt, 1.1 ss_cold, 2.6 ss_hot, 1.4 ff_hot | `signoff sim ... startup`, schematic |
-| closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.60 tt, 1.57 ss_cold, 1.80 ff_hot, 1.06 ss_hot (missed) | `signoff sim ... noise`, schematic |
-| sink matching, 3 sigma (own row) | ≤ 0.24 % | 0.247 % at tt, 10 samples (missed) | `signoff sim ... divider_match --samples 10`, schematic |
-| offset after trim, 10 samples | ≤ 200 µV | 220 µV worst over the first 29 of 90 runs (missed) | an interrupted `signoff run`, schematic |
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| offset after trim, 10 samples at each of 1.08, 1.2, 1.32 V, 27 °C | ≤ 200 µV | 334 µV worst (missed) | 272 µV worst (missed) | (same run as ss_cold) | 311 µV worst (missed) |
+| offset drift, 10 samples | ≤ 4 mV | 1.8 mV worst | 1.8 mV worst | (same run as ss_cold) | 1.8 mV worst |
+| gain error after trim | ≤ 0.5 % | 0.15 % | 0.43 % | 0.20 % | 1.19 % (missed) |
+| conversion, untrimmed | ≤ 8 LSB | 4 | 7 | 5 | 5 |
+| strobe period | 199 to 201 ns | 200 | 200 | 200 | 200 |
+| transfer after trim (tt only) | ≤ 1 LSB | 1 | | | |
+| supply ripple | ≤ 1 LSB rms | 0.63 | 0.55 | 0.32 | 2.07 (missed) |
+| rail step | ≤ 1 LSB | 0 | 0 | 0 | 1 |
+| noise, 1 kHz to 20 MHz, estimate from .noise | ≤ 300 µV rms | 134 | 109 | 139 | 158 |
+| amplifier loop phase margin | ≥ 60° | 64.9 | 65.2 | 67.6 | 66.5 |
+| CMFB loop phase margin | ≥ 45° | 53.6 | 56.0 | 58.2 | 52.0 |
+| divider loop phase margin | ≥ 45° | 62.4 | 61.8 | 62.1 | 65.0 |
+| start-up | ≤ 10 µs | 1.78 | 1.60 | 3.45 | 1.79 |
+| loop gain at 100 Hz (own row) | ≥ 60 dB | 68.5 | 69.1 | 65.7 | 65.4 |
+| first-stage headroom (own row) | ≥ 50 mV | 66 | 61 | 68 | 51 |
+| closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.66 | 1.62 | 1.09 (missed) | 1.89 |
+| steady state, first against third conversion (own row) | ≤ 0.1 code | 0.30 (missed) | 0.14 (missed) | 0.31 (missed) | 1.58 (missed) |
+| numerics against a tight reference (own row) | ≤ 0.1 code | | 0.17 (missed) | | |
+| track settling (own row) | ≤ 0.8 mV | 0.28 | 0.21 | 0.32 | 0.36 |
+| sampling kick (own row) | ≤ 78 µV | 27 | 24 | 44 | 23 |
+| summing-node peak (own row) | ≤ 1.5 V | 0.68 | 0.81 | 0.65 | 0.63 |
+| gain-switch resistance (own row) | ≤ 76 Ω | 21 | 19 | 31 | 22 |
+| first code after power-up (own row) | 0 LSB | 0 | 0 | | |
 
-The transfer run is of this landing's logic. The other whole-macro figures (conversion, offset without mismatch, gain, rail step, power, offset with mismatch) come from runs made before the first conversion after reset was moved to the first falling edge, so they are of the earlier timing; the block benches do not depend on it.
+At tt with mismatch (10 samples): sink ratio 0.23 % 3σ against 0.24 %, trim DAC DNL −0.63 step worst against −1, σ of the split-MSB ratio 0.045 % against 0.14 % (hand figure 0.070 %).
 
-The rows with mismatch samples (offset after trim, offset drift), supply ripple and the other corners of the search benches are measured by the same benches in CI only. A trim run takes about 5 minutes and a drift run about 10 on a loaded machine, so in CI they are cut at 4 and 6 minutes to keep the whole check inside two hours, and both rows stay open; their figures are in the CI log (`build/signoff/kirshunt/spec/table.md`) and, where unmet, in `signoff/pending` with the best figure reached. Every search reads the first conversion after an operating point, which is known to differ from continuous conversion by about one code near the ends of the range (listed as pending).
+The run took about 95 minutes on 8 cores. The 90 trims took 4 to 12 conversions each (6 to 9 typically) and 5 sign runs for their offset figure, the 30 drift runs 30 sign runs each. A conversion costs 10 to 20 s of CPU and a sign run 4 to 6 s on this machine; `make benchmark` prints the figures for one conversion and one trim.
 
 ![codes at tt](doc/main_tt_codes.png)
 
-The plot is made by `make main` (`python3 -m kirshunt.main`, which writes it to `build/main/codes.png`; the copy in doc/ is that output) at tt on the schematic, after the trim found offset word 5 and gain word 15. The codes follow the input about 100 ns late, the group delay of the 1.5 MHz band limit.
+The plot is from the first cut and has not been made again with this design. It is made by `make main` (`python3 -m kirshunt.main`, which writes it to `build/main/codes.png`; the copy in doc/ is that output) at tt on the schematic, after the trim found offset word 5 and gain word 15. The codes follow the input about 100 ns late, the group delay of the 1.5 MHz band limit.
 
 ## Use
 
