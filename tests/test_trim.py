@@ -104,9 +104,10 @@ def test_trim_stops_at_its_conversion_bound():
     assert converter.calls == 3
 
 
-@pytest.mark.parametrize("toggle_uv", [9000.0, -9000.0, 6500.0, -6500.0])
-def test_bisection_widens_past_its_first_span(toggle_uv):
-    # Every decision goes one way, so the search widens rather than reading the span's end.
+@pytest.mark.parametrize("toggle_uv, inside", [(9000.0, False), (-9000.0, False), (6500.0, False), (-6500.0, False),
+                                               (3100.0, True), (-3100.0, True)])
+def test_drift_bisection_widens_past_its_first_span(toggle_uv, inside):
+    # A toggle past the span sees every decision go one way, so the search widens rather than reading the span's end.
     runs = []
 
     def sign_at(current):
@@ -114,21 +115,8 @@ def test_bisection_widens_past_its_first_span(toggle_uv):
         return int((current - 500.0) * 100.0 >= toggle_uv)
 
     found = trim.offset_uv(sign_at, resolution_uv=200.0, first_span_uv=6400.0)
-    assert found == pytest.approx(toggle_uv, abs=200.0)
-    assert len(runs) > 6
-
-
-@pytest.mark.parametrize("toggle_uv", [3100.0, -3100.0])
-def test_drift_bisection_inside_its_span_takes_six_runs(toggle_uv):
-    runs = []
-
-    def sign_at(current):
-        runs.append(current)
-        return int((current - 500.0) * 100.0 >= toggle_uv)
-
-    found = trim.offset_uv(sign_at, resolution_uv=200.0, first_span_uv=6400.0)
-    assert found == pytest.approx(toggle_uv, abs=100.0)
-    assert len(runs) == 6
+    assert found == pytest.approx(toggle_uv, abs=100.0 if inside else 200.0)
+    assert len(runs) == 6 if inside else len(runs) > 6
 
 
 @pytest.mark.parametrize("step_uv", [80.0, 125.0])
