@@ -23,7 +23,7 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from one `signoff run` of this design in a clean clone (the whole of `make test`), at the corners of the sign-off configuration: tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, rail 3.0 V), ss_hot (1.08 V, 85 °C, rail 3.0 V) and ff_hot (1.32 V, 85 °C, rail 3.6 V). Whole-macro figures are read on the first conversion after an operating point, which differs from continuous conversion (row steady state). `signoff/pending` lists what is not met.
+Every figure below is from the schematic (no block is drawn yet) and from one `signoff run` of this design in a clean clone (the whole of `make test`), at the corners of the sign-off configuration: tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, rail 3.0 V), ss_hot (1.08 V, 85 °C, rail 3.0 V) and ff_hot (1.32 V, 85 °C, rail 3.6 V). Whole-macro figures are read on the first conversion after an operating point, which differs from continuous conversion (row steady state). In that run many whole-macro runs stopped once on a too small timestep in the comparator's regeneration and were repeated by the bench; the sign-off tool voids such runs, so the whole-macro rows are not signed off even where the repeated runs meet them (the figures below are the repeated runs'). `signoff/pending` lists what is not met or not signed off.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ Every figure below is from the schematic (no block is drawn yet) and from one `s
 
 At tt with mismatch (10 samples): sink ratio 0.23 % 3σ against 0.24 %, trim DAC DNL −0.63 step worst against −1, σ of the split-MSB ratio 0.045 % against 0.14 % (hand figure 0.070 %).
 
-The run took about 95 minutes on 8 cores. The 90 trims took 4 to 12 conversions each (6 to 9 typically) and 5 sign runs for their offset figure, the 30 drift runs 30 sign runs each. A conversion costs 10 to 20 s of CPU and a sign run 4 to 6 s on this machine; `make benchmark` prints the figures for one conversion and one trim.
+The run took 5945 s (99 minutes) on 8 cores, against 45 minutes. The 90 trims took 4 to 12 conversions each (6 to 9 typically) and 5 sign runs for their offset figure, the 30 drift runs 30 sign runs each. A conversion costs 10 to 20 s of CPU and a sign run 4 to 6 s on this machine; `make benchmark` prints the figures for one conversion and one trim.
 
 ![codes at tt](doc/main_tt_codes.png)
 
