@@ -64,3 +64,6 @@ Corners and mismatch
 - **Metastable decisions stop the simulator.** With the comparator input within microvolts of zero, the regeneration can stop on a too small timestep. The run is repeated without a guess, then with XSPICE's own trtol (listed).
 - **Track bench operating point at ss_cold.** It came out as NaN with the VCM source through 1 kOhm. 100 Ohm converges, and the whole-macro deck uses it too.
 - **Trim searches took too many conversions.** A fixed two words a code walked one word at a time when the trim step was 10 % off. The searches now fit a line through every code seen and halve narrow brackets, and the trim measures the step from how far the codes moved (at most 12 conversions, 6 to 10 typical in unit tests).
+- **Whole-macro runs voided in sign-off (open).** In the clean-clone sign-off run many conversions and sign runs stopped once on a too small timestep in the comparator's regeneration. The benches repeated them and read a figure, but the sign-off tool voids a run whose command reports an ngspice failure, so most whole-macro rows have no value there (listed as pending).
+- **Power bench past the tool's limit (open).** With the folded-cascode amplifier and the shared gain shifters, the 606 ns gate-level power run did not finish within 30 minutes at tt, where the first cut finished in minutes. The cause is not found (listed as pending).
+- **Trim past its conversion bound (open).** Two of the 90 trims (tt 1.08 V sample 6, ss_cold 1.32 V sample 1) needed more than the 12 conversions that bound a trim, after operating-point repeats and a second search round for a gain step of more than four words. They fail the offset row (listed).
