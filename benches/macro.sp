@@ -57,6 +57,10 @@ xdut shp shn vrailpin avdd 0 ibias vref vcm clk rst_n
 .option rshunt=1e12
 .ic v(xdut.xdac.xboot_p.gate)={0.6 + vdd} v(xdut.xdac.xboot_p.ctop)={vdd} v(xdut.xdac.xboot_p.z)={0.6 + vdd}
 .ic v(xdut.xdac.xboot_n.gate)={0.6 + vdd} v(xdut.xdac.xboot_n.ctop)={vdd} v(xdut.xdac.xboot_n.z)={0.6 + vdd}
+* The comparator's output latch is bistable while the comparator rests, and a symmetric start
+* (gmin stepping) leaves it balanced; resolving that in the transient stopped runs on a too small
+* timestep. It starts holding a low decision.
+.nodeset v(xdut.xcomparator.hold)=0 v(xdut.xcomparator.holdb)={vdd}
 .include guess.sp
 
 .save v(valid) v(sign) v(mag7) v(mag6) v(mag5) v(mag4) v(mag3) v(mag2) v(mag1) v(mag0)

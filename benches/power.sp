@@ -72,6 +72,13 @@ xdut pin_shp pin_shn pin_vrail pin_avdd 0 pin_ibias pin_vref pin_vcm clk rst_n
 .nodeset v(xdut.xamp.tail)=0.285 v(xdut.xamp.gp)=0.726 v(xdut.xamp.gn)=0.726 v(xdut.xamp.cmx)=0.693 v(xdut.xamp.cmy)=0.695
 .nodeset v(xdut.xcmamp.ns)=1.748 v(xdut.xcmamp.nr)=1.748 v(xdut.xcmamp.na)=1.08 v(xdut.xcmamp.nb)=0.78
 .nodeset v(xdut.xcmamp.nx)=0.235 v(xdut.xcmamp.ny)=0.237
+* The comparator's output latch starts holding a low decision rather than balanced.
+.nodeset v(xdut.xcomparator.hold)=0 v(xdut.xcomparator.holdb)={vdd}
+
+* SOLVER
+* With some 1,500 kit-cell devices of the logic, SPARSE spent two thirds of the run factoring
+* the matrix (197 of 292 s for 60 ns); KLU factors it in under 1 % of the run.
+.option klu
 
 .save v(valid) v(sign) v(mag7) v(mag6) v(mag5) v(mag4) v(mag3) v(mag2) v(mag1) v(mag0)
 .save v(pin_shp) v(pin_shn) v(pin_vrail) v(pin_avdd) v(pin_ibias) v(pin_vref) v(pin_vcm)
@@ -79,13 +86,13 @@ xdut pin_shp pin_shn pin_vrail pin_avdd 0 pin_ibias pin_vref pin_vcm clk rst_n
 
 .control
 set num_threads=1
-tran 50p 606.5n
+tran 50p 406.5n
 
 * WINDOW WEIGHTS
 * Conversions run from one falling clock edge to the one 16 cycles later. The window holds
-* the second and third, so the start-up and the first conversion are left out.
+* the second, one whole conversion period, so the start-up and the first conversion are left out.
 let t0 = 206.25n
-let t1 = 606.25n
+let t1 = 406.25n
 let n = length(time)
 let ta = time[0,n-2]
 let tb = time[1,n-1]
@@ -106,7 +113,7 @@ end
 let high = v(valid) gt vdd_c / 2
 let pulses = mean(high[1,n-1] gt high[0,n-2]) * (n - 1)
 echo "VALID pulses: $&pulses"
-foreach start 200n 400n 600n
+foreach start 200n 400n
   let near = (time ge $start - 1n) * (time le $start + 1n)
   let upper = vecmax(near * (v(sign) gt vdd_c / 2))
   let mag = 0

@@ -18,10 +18,14 @@ xm_pre_xn XN CLK AVDD AVDD sg13_lv_pmos w=1u l=0.13u $ same
 * OUTPUT INVERTERS
 * The latch outputs see only these two equal inverters. A NAND latch loaded them with a
 * state-dependent gate capacitance, which made the comparator repeat its last decision.
-xm_setb_n SET OUTP AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ minimum load on the regenerating node
-xm_setb_p SET OUTP AVDD AVDD sg13_lv_pmos w=1u l=0.13u $ same
-xm_rstb_n RESET OUTN AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ same
-xm_rstb_p RESET OUTN AVDD AVDD sg13_lv_pmos w=1u l=0.13u $ same
+* Both latch outputs fall together before the cross-coupled pull-ups separate them, the losing
+* one to about 0.54 V at tt and 1.08 V; an inverter at mid-supply then lifted both SET and RESET
+* and drove the NOR latch into its forbidden state. Skewed low (0.44 V at tt and 1.08 V), only
+* the winning side sets the latch.
+xm_setb_n SET OUTP AVSS AVSS sg13_lv_nmos w=1.5u l=0.13u $ strong pull-down, threshold near VTN
+xm_setb_p SET OUTP AVDD AVDD sg13_lv_pmos w=0.3u l=0.3u $ weak pull-up, still lifts SET into the latch gates in about 50 ps
+xm_rstb_n RESET OUTN AVSS AVSS sg13_lv_nmos w=1.5u l=0.13u $ same
+xm_rstb_p RESET OUTN AVDD AVDD sg13_lv_pmos w=0.3u l=0.3u $ same
 
 * SR LATCH
 * SET rises when OUTP falls, that is when TOPP is above TOPN.

@@ -24,6 +24,7 @@ MAGNITUDE = [f"mag{bit}" for bit in range(7, -1, -1)]
 # Production settings, held to a tight reference by the numerics bench
 PRODUCTION = {"xtrtol": 7, "max_step_ns": 1.0, "options": ""}
 REFERENCE = {"xtrtol": 0, "max_step_ns": 0.005, "options": "reltol=1e-5 abstol=1e-15 chgtol=1e-17"}
+GUESS_SPAN_A = 0.05
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
 
 
@@ -96,7 +97,8 @@ class Macro:
         (self.folder / "cells.sp").write_text(cells)
         (self.folder / "top.sp").write_text(kit_cells(top) + "\n" + top)
         self.vdd = float(re.findall(r"(?m)^\.param vdd=(\S+)", header)[-1])
-        self.guesses = {}          # last solution for each temperature, rail and supply
+        self.vrail = float(re.findall(r"(?m)^\.param vrail=(\S+)", header)[-1])
+        self.guesses = {}          # last solution for each temperature, rail, supply and shunt current
 
     def inputs(self, current_ma, offset_word, gain_word, stop_ns, vrail=None, vdd=None, temp=None, ripple_mv=0.0,
                rail_step=None, sine=None):
@@ -136,7 +138,8 @@ class Macro:
         started, cpu = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         deck = DECK.read_text()
         key = "\n".join(re.findall(r"(?m)^\.(?:param vdd|param vrail|temp)\b.*$", inputs))
-        guess = self.guesses.get(key) or next(reversed(self.guesses.values()), "")
+        current = float(re.search(r"(?m)^\.param ishunt=(\S+)", inputs).group(1))
+        guess = self.guess(key, current, inputs)
         # A guess from far-off inputs can lead Newton astray, or to a state whose transient stops
         # on a too small timestep; then the run starts again without a guess, then with XSPICE's
         # own trtol, and at last with a firmer node shunt (10 GOhm, 0.06 nA on a summing node,
@@ -150,19 +153,58 @@ class Macro:
                 ngspice.run(text, self.folder, "convert")
                 break
             except SimulationError as error:
+                for part in ("run", "guess"):      # the failed run's inputs, beside its deck and log
+                    (self.folder / f"{part}.failed.sp").write_text((self.folder / f"{part}.sp").read_text())
                 if number == len(ways) - 1:
                     raise
                 self.retries += 1
                 print(f"run {self.runs}: {error}; again another way", file=sys.stderr, flush=True)
         spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
         self.cpu_s += spent
-        current = " ".join(re.findall(r"(?m)^\.param ishunt=(\S+)", inputs))
-        print(f"run {self.runs}: ishunt {current} A, {spent:.1f} s CPU, {time.monotonic() - started:.1f} s",
+        print(f"run {self.runs}: ishunt {current:g} A, {spent:.1f} s CPU, {time.monotonic() - started:.1f} s",
               file=sys.stderr, flush=True)
         solution = (self.folder / "solution.ic").read_text().splitlines()
-        self.guesses.pop(key, None)
-        self.guesses[key] = "\n".join(line.replace(".ic ", ".nodeset ", 1) for line in solution
+        self.guesses[key, current] = "\n".join(line.replace(".ic ", ".nodeset ", 1) for line in solution
                                       if line.startswith(".ic ") and "#" not in line)
+
+    def guess(self, key, current, inputs):
+        """The state after the operating point of the run nearest in shunt current at the same conditions.
+
+        The trim pins and the nodes that follow them digitally (the offset bits' inverters, the gain
+        switches' level shifters and gates) are set from this run's words; the trim DAC's own nodes
+        and the comparator, whose latch the deck sets, are left out. Left at another run's
+        words they send Newton into gmin and source stepping, and the state that source stepping
+        finds can stop the transient on a too small timestep at its first step. A guess more than
+        GUESS_SPAN_A away in current is not used.
+        """
+        near = [(abs(value - current), index) for index, (where, value) in enumerate(self.guesses) if where == key]
+        if not near or min(near)[0] > GUESS_SPAN_A:
+            return ""
+        guess = list(self.guesses.values())[min(near)[1]]
+        vdd = float((re.findall(r"(?m)^\.param vdd=(\S+)", inputs) or [self.vdd])[-1])
+        vrail = float((re.findall(r"(?m)^\.param vrail=(\S+)", inputs) or [self.vrail])[-1])
+        bits = {name: int(value) for name, value in re.findall(r"\b((?:ofs|gain)\d)=([01])\b", inputs)}
+        levels = {}
+        for name, bit in bits.items():
+            number = name[-1]
+            if name.startswith("ofs"):
+                levels.update({f"tofs{number}": bit * vdd, f"xdut.xamp.tofs{number}_b": (1 - bit) * vdd})
+            else:
+                levels.update({f"tgain{number}": bit * vdd, f"xdut.xgain.xshift{number}.tgb": (1 - bit) * vdd,
+                               f"xdut.xgain.xshift{number}.q": bit * vrail, f"xdut.xgain.g{number}": (1 - bit) * vrail})
+        if len(levels) != 8 * 2 + 5 * 4:
+            raise SimulationError("the run's inputs do not give all 13 trim bits")
+
+        def level(match):
+            node = match.group(1)
+            return f".nodeset v({node}) = {levels[node]:.6g}" if node in levels else match.group(0)
+
+        # The trim DAC's mirror nodes swing by half a volt between a word with current and one
+        # without, so they are left to Newton.
+        # The comparator's output latch is set by the deck itself.
+        guess = "\n".join(line for line in guess.splitlines()
+                           if "xdut.xamp.trim_" not in line and not re.search(r"v\(xdut\.(xcomparator\.|comp\))", line))
+        return re.sub(r"(?m)^\.nodeset v\((\S+)\) = \S+$", level, guess)
 
     def table(self):
         return ngspice.read_table(self.folder / "codes.txt", OUTPUTS)

@@ -77,6 +77,8 @@ def run(deck_text, folder, name="run", timeout=1800):
     (folder / f"{name}.log").write_text(log)
     if done.returncode or (found := ERROR.search(log)):
         line = ERROR.search(log)
+        (folder / f"{name}.failed.log").write_text(log)      # kept for the failure's cause, the next run overwrites name.log
+        (folder / f"{name}.failed.sp").write_text(deck_text)
         raise SimulationError(f"ngspice failed on {deck}: {line.group(0).strip() if line else f'exit {done.returncode}'}; see {name}.log")
     return log
 
