@@ -23,11 +23,12 @@ rvcm vcm_src vcm 100
 ibias avdd ibias 10u
 
 * CLOCK AND RESET
-* Reset lifts in the first clock-high phase, so the first falling edge starts the first track. The
-* clock starts low because the clock gate's latch has no operating point while the clock is high.
+* Reset lifts in the second clock-high phase, so the first falling edge after it starts the first
+* track, a cycle after the switches opened. The clock starts low because the clock gate's latch
+* has no operating point while the clock is high.
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 6.15n 12.5n)
 rclk clk_src clk 50
-vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
+vrst rst_n 0 pwl(0 0 15.5n 0 15.6n {vdd})
 
 * TRIM PINS
 vtofs7 tofs7 0 {ofs7*vdd}
@@ -49,14 +50,21 @@ xdut shp shn vrailpin avdd 0 ibias vref vcm clk rst_n
 + sign mag7 mag6 mag5 mag4 mag3 mag2 mag1 mag0 valid kirshunt
 
 * OPERATING POINT
-* Reset holds the sampling switches open, so the top plates float in DC. Their gates are pinned
-* on for the operating point and let go at t = 0, so the plates start on the amplifier outputs
-* as if just sampled, and the bootstrap capacitors start charged. The gate of the device that
-* lifts each switch gate floats while it is pinned, so it is pinned to keep that device off.
+* The run starts from the state that continuous conversion leaves before a track: top plates on
+* the last sample, bootstrap capacitors charged, bottom plates in the sampling pattern,
+* comparator at rest. For the operating point the delayed sampling control is pinned to
+* tracking and the switch gates and bootstrap capacitor tops are pinned on, so the plates sit
+* on the amplifier outputs and no bootstrap device loads them. At t = 0 the pins let go; reset
+* holds the switches open, so they open about 3 ns later as after a sampling edge, and the
+* bootstrap capacitors recharge through a full cycle of hold before reset lifts. (With only the
+* gates pinned and 3 ns of hold, the hold-side bottom-plate device loaded each output at the
+* operating point and the capacitors started the first track part-charged; the first conversion
+* then held 0.44 mV more than continuous conversion at 850 mA, tt, and 0.89 mV at ff_hot.)
 * Every node gets a 1 TOhm shunt for the nodes that float until the switches settle.
 .option rshunt=1e12
-.ic v(xdut.xdac.xboot_p.gate)={0.6 + vdd} v(xdut.xdac.xboot_p.ctop)={vdd} v(xdut.xdac.xboot_p.z)={0.6 + vdd}
-.ic v(xdut.xdac.xboot_n.gate)={0.6 + vdd} v(xdut.xdac.xboot_n.ctop)={vdd} v(xdut.xdac.xboot_n.z)={0.6 + vdd}
+.ic v(xdut.xdac.slow)={vdd}
+.ic v(xdut.xdac.xboot_p.gate)={0.6 + vdd} v(xdut.xdac.xboot_p.ctop)={0.6 + vdd}
+.ic v(xdut.xdac.xboot_n.gate)={0.6 + vdd} v(xdut.xdac.xboot_n.ctop)={0.6 + vdd}
 * The comparator's output latch is bistable while the comparator rests, and a symmetric start
 * (gmin stepping) leaves it balanced; resolving that in the transient stopped runs on a too small
 * timestep. It starts holding a low decision.

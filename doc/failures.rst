@@ -39,7 +39,7 @@ Whole macro
 - **Simulation too slow for the search benches.** A conversion took 40 s. The bottom-plate drivers lost their non-overlap NOR pairs (eight devices a bit), the code pins are driven from the logic bridges, and the sign transition is read from the split-MSB controls after the first decision, which ends a run at 85 ns.
 - **Whole check far over its time.** The first full run started 90 trims at about 5.5 minutes each on 8 cores, which put the whole check past two hours. The first conversion after reset now samples at the first falling edge, since tracking has gone on through reset, so a run from an operating point ends at 158 ns (sign alone at 34 ns) instead of 215 ns. Trims take one search round unless the gain word moves by more than two steps, the drift run takes the four corners of the temperature and rail box, and the ripple run five conversions.
 - **Looser simulator tolerances changed codes.** chgtol, vntol and abstol loosened tenfold halved the time points, but transfer codes then moved by up to two codes, not monotonically. The whole-macro runs are back at ngspice's default tolerances.
-- **First conversion from an operating point is not the continuous one (cause found, open).** With the top plates started on the amplifier outputs and a full first track, the first conversion still samples 0.18 % more magnitude than the third of a continuous run (0.31 code at 150 and 850 mA, tt). Each track start kicks the amplifier output by about 2 mV, and the kick decays through R_f and C_f with about 106 ns, so continuous conversion carries the memory of earlier kicks. Listed as pending. The earlier note follows.
+- **First conversion from an operating point is not the continuous one (superseded below).** With the top plates started on the amplifier outputs and a full first track, the first conversion still samples 0.18 % more magnitude than the third of a continuous run (0.31 code at 150 and 850 mA, tt). Each track start kicks the amplifier output by about 2 mV, and the kick decays through R_f and C_f with about 106 ns, so continuous conversion carries the memory of earlier kicks. Listed as pending. The earlier note follows.
 - **First conversion from an operating point, first cut.** Near 150 and 850 mA the first conversion reads one code further from the centre than the following ones. The searches read first conversions. The cause is not found; it is listed as pending.
 - **Gain error after trim at the hot corners (open).** Trimmed at 27 C, the slope is 0.67 % off at ss_hot and 0.62 % at ff_hot (gain bench of this landing, schematic), against 0.5 %. The amplifier's 36 dB of loop gain is the first suspect; not yet mended.
 - **Offset after trim above 200 uV with mismatch (open).** Up to 220 uV over 29 of 90 runs of the trim bench (schematic). The mean of the 150 and 850 mA transitions is not the sign toggle once the DAC is mismatched; not yet mended.
@@ -65,5 +65,15 @@ Corners and mismatch
 - **Track bench operating point at ss_cold.** It came out as NaN with the VCM source through 1 kOhm. 100 Ohm converges, and the whole-macro deck uses it too.
 - **Trim searches took too many conversions.** A fixed two words a code walked one word at a time when the trim step was 10 % off. The searches now fit a line through every code seen and halve narrow brackets, and the trim measures the step from how far the codes moved (at most 12 conversions, 6 to 10 typical in unit tests).
 - **Whole-macro runs voided in sign-off (open).** In the clean-clone sign-off run many conversions and sign runs stopped once on a too small timestep in the comparator's regeneration. The benches repeated them and read a figure, but the sign-off tool voids a run whose command reports an ngspice failure, so most whole-macro rows have no value there (listed as pending).
-- **Power bench past the tool's limit (open).** With the folded-cascode amplifier and the shared gain shifters, the 606 ns gate-level power run did not finish within 30 minutes at tt, where the first cut finished in minutes. The cause is not found (listed as pending).
+- **Power bench past the tool's limit (fixed below).** With the folded-cascode amplifier and the shared gain shifters, the 606 ns gate-level power run did not finish within 30 minutes at tt, where the first cut finished in minutes. The cause is not found (listed as pending).
 - **Trim past its conversion bound (open).** Two of the 90 trims (tt 1.08 V sample 6, ss_cold 1.32 V sample 1) needed more than the 12 conversions that bound a trim, after operating-point repeats and a second search round for a gain step of more than four words. They fail the offset row (listed).
+
+Whole-macro simulation
+----------------------
+
+- **Guess from a far-off run.** The operating point took the state of the last run at the same temperature, rail and supply, whatever its current and trim words. A guess from 700 mA away, or with other trim words, sent Newton into gmin and source stepping (11 % of the runs of the clean-clone sign-off run ended in "source stepping failed"), and a state found by source stepping could stop the transient on a too small timestep at its first step. The guess is now the run nearest in current (within 50 mA), with the trim pins, the offset bits' inverters and the gain switches' level shifters and gates set from the run's own words, and the trim DAC's mirror nodes left to Newton. Six trims at tt, ss_cold and ff_hot went from 14 repeated runs in 82 to 2 in 71, and from 106 to 250 s of ngspice CPU a trim to 86 to 136 s.
+- **Comparator output latch balanced at the operating point.** The NOR latch is bistable while the comparator rests; gmin stepping from a symmetric start leaves it at its balanced point, and the transient that resolved it stopped on a too small timestep (3.2 ns, ss_cold, 1.32 V). The whole-macro deck and the power bench start it holding a low decision (nodeset), and the guess leaves the comparator out.
+- **Both latch outputs setting the output latch.** Both StrongARM outputs fall together before the cross-coupled pull-ups separate them; the losing one dipped to 0.54 V at tt and 1.08 V, under the 0.56 V threshold of the output inverters, so SET and RESET rose together and drove the NOR latch towards its forbidden state. The inverters are skewed to 0.44 V (1.5 um NMOS, 0.3/0.3 um PMOS).
+- **Power bench past the tool's 30-minute limit (fixed).** With some 1,500 kit-cell devices of the gate-level logic, SPARSE spent 197 of 292 s factoring the matrix for 60 ns. The bench uses KLU (factoring under 1 % of the run) and averages over one conversion period after the first conversion instead of two. A hand run of the two-period deck on KLU at tt took 11 minutes and gave 1.319 mW (schematic).
+- **First conversion from an operating point is not the continuous one (cause found, fixed).** The operating point pinned the switch gates on while reset held the hold side of each bootstrap circuit on, so the bottom-plate device loaded each amplifier output, and after 3 ns of hold the bootstrap capacitors started the first track part-charged. The first conversion held 0.44 mV more than the third of a continuous run at 850 mA, tt, and 0.89 mV at ff_hot (0.58 code); conversions two to four agree within 30 uV. Pinning the delayed sampling control to tracking for the operating point takes the load away, and lifting reset a cycle later lets the capacitors recharge as they do between conversions: 8 uV at 850 mA, tt, 37 uV at 150 mA, tt, and 0.11 mV at 850 mA, ff_hot (hand runs of four conversions, schematic). Pinning only the top plates to the amplifier outputs gave 0.16 mV; pinning the tracking state with 3 ns of hold gave 0.9 to 2.6 mV, since the capacitors were still recharging.
+- **Runs stopping on a too small timestep (open).** About 2 % of whole-macro runs stop once (5 of 227 runs of six drift benches; 1 of 8 four-conversion runs at 850.0 mA, tt, and none at 849.4 to 851 mA in steps of 0.3 mA). A failing run fails again when repeated with the same inputs, at the same time: at 850.0 mA, tt, 0.58 ns after the comparator clock rises for the eighth decision of the second or third conversion, in regeneration with 11 mV at the comparator input, not near metastability. It is not the linear solver (KLU stops at the same point), not the iteration limit (itl4 = 100 stops there too), and the trapezoidal method is worse than Gear (8 of 142 runs), a 100 ps logic delay no better (3 of 87). Each bench repeats such a run without a guess, and the sign-off tool voids the run (listed).

@@ -12,7 +12,7 @@ from .ngspice import ROOT, SimulationError
 
 CYCLE_NS = 12.5
 CONVERSION_CYCLES = 16
-TRACK_START_NS = 6.25      # first falling edge after reset lifts at 3 ns: SAMPLE rises
+TRACK_START_NS = 18.75     # first falling edge after reset lifts at 15.5 ns: SAMPLE rises
 SAMPLE_EDGE_NS = TRACK_START_NS + 5 * CYCLE_NS          # falling edge of cycle 4, after a full track
 SIGN_READ_NS = SAMPLE_EDGE_NS + CYCLE_NS + 3.0          # DP8 or DN8 has fallen after the sign decision
 TOP_READ_NS = SAMPLE_EDGE_NS + 5.5                      # switches open (4.3 ns at ss_cold), comparator not yet clocked
