@@ -23,10 +23,11 @@ rvcm vcm_src vcm 100
 ibias avdd ibias 10u
 
 * CLOCK AND RESET
-* Reset lifts in the second clock-high phase, so the first falling edge after it starts the first
-* track, a cycle after the switches opened. The clock starts low because the clock gate's latch
-* has no operating point while the clock is high.
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 6.15n 12.5n)
+* The clock starts low, because the clock gate's latch has no operating point while the clock is
+* high, and rests through the first cycle while the switches open and the bootstrap capacitors
+* recharge. Reset lifts in the first clock-high phase, so the first falling edge starts the first
+* track.
+vclk clk_src 0 pulse(0 {vdd} 12.5n 100p 100p 6.15n 12.5n)
 rclk clk_src clk 50
 vrst rst_n 0 pwl(0 0 15.5n 0 15.6n {vdd})
 
@@ -79,9 +80,9 @@ set num_threads=1
 if xtrtol_set > 0
   set xtrtol = $&xtrtol_set
 end
-* The state just after the operating point is the next run's guess. A separate op would leave
-* the co-simulated logic dead for the transient.
-stop when time > 1e-11
+* The state at the first time point is the next run's guess. A separate op would leave the
+* co-simulated logic dead for the transient.
+stop when time > 0
 tran 1n $&stop_s 0 $&max_step_s
 wrnodev solution.ic
 delete all

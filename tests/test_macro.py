@@ -52,12 +52,15 @@ def test_trim_nodes_follow_this_runs_words():
     assert "v(xdut.outp) = 0.7" in guess
 
 
-def test_trim_dac_and_comparator_nodes_are_left_out():
+def test_trim_dac_comparator_and_pinned_nodes_are_left_out():
     made = bench({(KEY, 0.15): state(**{"xdut.xamp.trim_bus": 0.1, "xdut.xcomparator.hold": 0.7, "xdut.comp": 1.2,
-                                        "xdut.compx": 0.3})})
+                                        "xdut.compx": 0.3, "xdut.xdac.slow": 1.2,
+                                        "xdut.xdac.xboot_p.gate": 1.8, "xdut.xdac.xboot_n.ctop": 1.8,
+                                        "xdut.xdac.xboot_p.cbot": 0.7})})
     guess = made.guess(KEY, 0.15, inputs(0, 16))
     assert "trim_bus" not in guess and "xcomparator" not in guess and "v(xdut.comp)" not in guess
-    assert "v(xdut.compx) = 0.3" in guess
+    assert "slow" not in guess and ".gate" not in guess and ".ctop" not in guess
+    assert "v(xdut.compx) = 0.3" in guess and "v(xdut.xdac.xboot_p.cbot) = 0.7" in guess
 
 
 def test_inputs_without_every_trim_bit_fail():

@@ -172,7 +172,8 @@ class Macro:
 
         The trim pins and the nodes that follow them digitally (the offset bits' inverters, the gain
         switches' level shifters and gates) are set from this run's words; the trim DAC's own nodes
-        and the comparator, whose latch the deck sets, are left out. Left at another run's
+        and the nodes that the deck sets or pins (the comparator's latch, the delayed sampling
+        control, the switch gates and bootstrap capacitor tops) are left out. Left at another run's
         words they send Newton into gmin and source stepping, and the state that source stepping
         finds can stop the transient on a too small timestep at its first step. A guess more than
         GUESS_SPAN_A away in current is not used.
@@ -201,9 +202,9 @@ class Macro:
 
         # The trim DAC's mirror nodes swing by half a volt between a word with current and one
         # without, so they are left to Newton.
-        # The comparator's output latch is set by the deck itself.
-        guess = "\n".join(line for line in guess.splitlines()
-                           if "xdut.xamp.trim_" not in line and not re.search(r"v\(xdut\.(xcomparator\.|comp\))", line))
+        # The comparator's output latch and the pinned sampling nodes are set by the deck itself.
+        guess = "\n".join(line for line in guess.splitlines() if "xdut.xamp.trim_" not in line and not re.search(
+            r"v\(xdut\.(xcomparator\.|comp\)|xdac\.slow\)|xdac\.xboot_[pn]\.(gate|ctop)\))", line))
         return re.sub(r"(?m)^\.nodeset v\((\S+)\) = \S+$", level, guess)
 
     def table(self):
