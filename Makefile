@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: setup logic main unit rtl-test signoff test benchmark crossings clean
+.PHONY: setup logic layout main unit rtl-test signoff test benchmark crossings clean
 
 setup:
 	bash scripts/setup.sh
@@ -14,6 +15,22 @@ build/kirshunt_sar.vvp: rtl/kirshunt_sar.sv rtl/kirshunt_sar_cosim.sv scripts/bu
 
 build/logic_gates.sp: rtl/kirshunt_sar.sv scripts/gen_logic_gates.py
 	$(PYTHON) scripts/gen_logic_gates.py
+
+# AMPLIFIER LAYOUT
+# The layout's schematic is the amplifier without the wire-load estimates that the macro's
+# schematic runs carry.
+layout: build/layout/amp.gds build/spice/amp_core.sp
+
+build/layout/amp.gds: layout/amp.py
+	$(PYTHON_EXE) layout/amp.py
+
+build/spice/amp_core.sp: spice/amp.sp
+	mkdir -p build/spice
+	sed '/^\* WIRE LOADS/,/^$$/d' spice/amp.sp > $@
+
+# The committed picture of the layout, made again by hand after a change
+doc/amp_layout.png: build/layout/amp.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py
 
 # MAIN JOB
 main: setup logic
@@ -37,8 +54,8 @@ rtl-test:
 	vvp -n build/kirshunt_sar_tb.vvp | tee build/kirshunt_sar_tb.log
 	grep -q '^PASS' build/kirshunt_sar_tb.log
 
-signoff: logic
-	signoff run signoff/kirshunt.toml
+signoff: logic layout
+	status=0; for config in signoff/amp.toml signoff/kirshunt.toml; do signoff run $$config || status=1; done; exit $$status
 
 test: setup logic unit rtl-test signoff
 	@echo "Open items (signoff/pending):"

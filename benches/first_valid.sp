@@ -90,7 +90,8 @@ while j < 4
   end
   let j = j + 1
 end
-if pulses < 4
+* The count is a mean times a length, which can come out a hair under 4.
+if pulses < 3.5
   let error = 999
 end
 let vboot = v(xdac.xboot_p.ctop)[idx] - v(xdac.xboot_p.cbot)[idx]

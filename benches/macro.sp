@@ -64,8 +64,12 @@ xdut shp shn vrailpin avdd 0 ibias vref vcm clk rst_n
 * Every node gets a 1 TOhm shunt for the nodes that float until the switches settle.
 .option rshunt=1e12
 .ic v(xdut.xdac.slow)={vdd}
-.ic v(xdut.xdac.xboot_p.gate)={0.6 + vdd} v(xdut.xdac.xboot_p.ctop)={0.6 + vdd}
-.ic v(xdut.xdac.xboot_n.gate)={0.6 + vdd} v(xdut.xdac.xboot_n.ctop)={0.6 + vdd}
+* The gates and capacitor tops start where a track leaves them, 0.9 AVDD over each amplifier
+* output, which sits about 0.371 V/A of shunt current off 0.6 V. Pinned at 0.6 V + AVDD on both
+* sides, the capacitor on the higher output went into the hold a fifth of a volt short, did not
+* recharge in the first hold at ss_cold, and the switch stayed open through the first track.
+.ic v(xdut.xdac.xboot_p.gate)={0.6 + 0.9*vdd + 0.371*(ishunt - 0.5)} v(xdut.xdac.xboot_p.ctop)={0.6 + 0.9*vdd + 0.371*(ishunt - 0.5)}
+.ic v(xdut.xdac.xboot_n.gate)={0.6 + 0.9*vdd - 0.371*(ishunt - 0.5)} v(xdut.xdac.xboot_n.ctop)={0.6 + 0.9*vdd - 0.371*(ishunt - 0.5)}
 * The comparator's output latch is bistable while the comparator rests, and a symmetric start
 * (gmin stepping) leaves it balanced; resolving that in the transient stopped runs on a too small
 * timestep. It starts holding a low decision.

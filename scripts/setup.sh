@@ -17,3 +17,6 @@ if ! command -v make >/dev/null || ! command -v patch >/dev/null; then
 fi
 
 python3 -m pip install --quiet --disable-pip-version-check -r "$(dirname "$0")/../requirements.txt"
+
+# The layout scripts run under the interpreter that carries KLayout's module
+"${PYTHON_EXE:-python3}" -m pip install --quiet --disable-pip-version-check gdstk
