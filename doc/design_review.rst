@@ -90,8 +90,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R13
      - Every bench read the first conversion after an operating point, which continuous conversion never produces.
      - false results
-     - Reset holds the switches open, the operating point leaves the top plates on the amplifier outputs as if just sampled, and the first track lasts the full five cycles. The remaining difference is 0.31 code at tt (150 and 850 mA): the kick at each track start decays through R_f and C_f in about 106 ns, so continuous conversion keeps a memory of earlier kicks. Not yet mended (pending).
-     - bench ``steady``, row ``steady_state`` (at most 0.1 code), listed as unmet
+     - Every whole-macro run starts from the state that continuous conversion leaves before a track. The operating point is taken with the sampling control pinned to tracking, so the top plates sit on the amplifier outputs and no bootstrap device loads them, and with each switch gate 0.9 AVDD over its output. The switches open about 3 ns after t = 0, as after a sampling edge, the clock rests while the bootstrap capacitors recharge, and the first falling edge after reset starts a full track. The earlier start (gates pinned at one level, 3 ns of hold) left 0.30 code at tt and 1.58 at ff_hot, since a hold-side device loaded the outputs at the operating point and the capacitors began the first track part-charged.
+     - bench ``steady``, row ``steady_state`` (at most 0.1 code): 0.05 to 0.09 code over the corners, voided at tt by a repeated run (listed)
    * - R14
      - DAC unit capacitors copied with m= shared one mismatch draw at a unit's sigma.
      - false results

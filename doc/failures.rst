@@ -76,4 +76,20 @@ Whole-macro simulation
 - **Both latch outputs setting the output latch.** Both StrongARM outputs fall together before the cross-coupled pull-ups separate them; the losing one dipped to 0.54 V at tt and 1.08 V, under the 0.56 V threshold of the output inverters, so SET and RESET rose together and drove the NOR latch towards its forbidden state. The inverters are skewed to 0.44 V (1.5 um NMOS, 0.3/0.3 um PMOS).
 - **Power bench past the tool's 30-minute limit (fixed).** With some 1,500 kit-cell devices of the gate-level logic, SPARSE spent 197 of 292 s factoring the matrix for 60 ns. The bench uses KLU (factoring under 1 % of the run) and averages over one conversion period after the first conversion instead of two. A hand run of the two-period deck on KLU at tt took 11 minutes and gave 1.319 mW (schematic).
 - **First conversion from an operating point is not the continuous one (cause found, fixed).** The operating point pinned the switch gates on while reset held the hold side of each bootstrap circuit on, so the bottom-plate device loaded each amplifier output, and after 3 ns of hold the bootstrap capacitors started the first track part-charged. The first conversion held 0.44 mV more than the third of a continuous run at 850 mA, tt, and 0.89 mV at ff_hot (0.58 code); conversions two to four agree within 30 uV. Pinning the delayed sampling control to tracking for the operating point takes the load away, and lifting reset a cycle later lets the capacitors recharge as they do between conversions: 8 uV at 850 mA, tt, 37 uV at 150 mA, tt, and 0.11 mV at 850 mA, ff_hot (hand runs of four conversions, schematic). Pinning only the top plates to the amplifier outputs gave 0.16 mV; pinning the tracking state with 3 ns of hold gave 0.9 to 2.6 mV, since the capacitors were still recharging.
-- **Runs stopping on a too small timestep (open).** About 2 % of whole-macro runs stop once (5 of 227 runs of six drift benches; 1 of 8 four-conversion runs at 850.0 mA, tt, and none at 849.4 to 851 mA in steps of 0.3 mA). A failing run fails again when repeated with the same inputs, at the same time: at 850.0 mA, tt, 0.58 ns after the comparator clock rises for the eighth decision of the second or third conversion, in regeneration with 11 mV at the comparator input, not near metastability. It is not the linear solver (KLU stops at the same point), not the iteration limit (itl4 = 100 stops there too), and the trapezoidal method is worse than Gear (8 of 142 runs), a 100 ps logic delay no better (3 of 87). Each bench repeats such a run without a guess, and the sign-off tool voids the run (listed).
+- **Clock edges during the longer reset.** With reset lifted a cycle later, the clock edges in reset added runs that stopped on a too small timestep in the first 20 ns (5 of 11 such stops in the trim bench of a clean-clone run). The clock now rests through the first cycle.
+- **Guess against the pinned nodes.** The guess was the state 10 ps after the operating point, when the released sampling control and switch gates are already moving, and it disagreed with their pins; guessed operating points failed in 3 % of the runs. The guess is the state at the first time point and leaves out every node that the deck pins.
+- **Switch open through the first track at ss_cold.** With the switch gates and capacitor tops pinned at 0.6 V + AVDD on both sides, the capacitor on the higher amplifier output entered the hold with 0.9 V instead of about 1 V, fell to 0.44 V at turn-off and did not recharge in the first hold at -40 C, so the first track never closed the switch: 3.1 mV (two codes) against continuous conversion at 850 mA, and 1.05 code in the steady-state bench. Each side is now pinned 0.9 AVDD over its own output, estimated from the shunt current: 56 uV at ss_cold, 2 uV at tt and 0.13 mV at ff_hot (850 mA, hand runs of three conversions, schematic).
+- **First-code bench read 4 VALID pulses as fewer.** The pulse count is a mean times a length and came out a hair under 4 at ss_cold, so a correct run read as failed (999). The bench now compares with 3.5.
+- **Runs stopping on a too small timestep (open).** About 2 % of whole-macro runs stop once (5 of 227 runs of six drift benches; 1 of 8 four-conversion runs at 850.0 mA, tt, and none at 849.4 to 851 mA in steps of 0.3 mA). A failing run fails again when repeated with the same inputs, at the same time: at 850.0 mA, tt, 0.58 ns after the comparator clock rises for the eighth decision of the second or third conversion, in regeneration with 11 mV at the comparator input, not near metastability. It is not the linear solver (KLU stops at the same point), not the iteration limit (itl4 = 100 stops there too), and the trapezoidal method is worse than Gear (8 of 142 runs), a 100 ps logic delay no better (3 of 87). Each bench repeats such a run without a guess, and the sign-off tool voids the run (listed). Of the first 372 trim-bench runs of a clean-clone sign-off run with the tracking start, 15 stopped on a too small timestep, all in conversions, and 10 guessed operating points ended in failed source stepping, while none of the runs without a guess did; a bleeder on the comparator's integration nodes (5 of 70) and 1 to 2 fF on its nodes (3 of 31) did not help.
+
+Amplifier layout
+----------------
+
+- **Resistor segments overlapping.** The rsil PCell's segment spacing is a pitch, not a gap, so 0.5 um made the zero resistor's segments overlap (CntB.b, M1.b). The pitch is set for the gap wanted.
+- **EXTBlock gaps.** At a 1 um segment pitch the PCell's own EXTBlock gaps came out at 0.14 um (EXTB.b). The pitch is 1.2 um.
+- **Dummies counted as devices.** Dummies with their gate on a rail and their source and drain on a signal net left LVS with 6 extra PMOS and 5 extra NMOS; the sign-off drops only a device whose terminals are one net. Each dummy's gate is tied to its own source and drain.
+- **Wire-load estimates in the layout's schematic.** The cparasitic estimates count as ideal elements in LVS. The layout is compared with the amplifier less its WIRE LOADS block (build/spice/amp_core.sp, made by the Makefile).
+- **Buried layer of the tie strips.** The ntap1 PCell carries nBuLay, and strips 1 um apart broke NBL.b, while abutted strips broke Cnt.b. Each run of devices of one type has one strip.
+- **Latch-up distance.** A trial floorplan put a PMOS more than 20 um from the tie strip under a deep routing channel (LU.a); it was dropped.
+- **Wiring far over the estimates.** The extracted wiring is 46 to 59 fF on the first-stage and fold nets, 22 to 28 fF on the summing nodes and about 100 fF on the outputs, against the 5 and 10 fF estimates; the differential margin of the extracted amplifier is 61 to 63 degrees against 65 to 68 on the schematic (loops bench on a private configuration, extracted amplifier).
+- **Open-loop gain bench without an operating point at ss_hot.** A 1 GOhm, 1 F loop around the amplifier left Newton without a start; source stepping failed and the transient operating point ran for more than 15 minutes. The loop is 10 MOhm and 10 uF, with the inputs and outputs guessed at 0.6 V.

@@ -23,19 +23,20 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from one `signoff run` of this design in a clean clone (the whole of `make test`), at the corners of the sign-off configuration: tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, rail 3.0 V), ss_hot (1.08 V, 85 °C, rail 3.0 V) and ff_hot (1.32 V, 85 °C, rail 3.6 V). Whole-macro figures are read on the first conversion after an operating point, which differs from continuous conversion (row steady state). In that run many whole-macro runs stopped once on a too small timestep in the comparator's regeneration and were repeated by the bench; the sign-off tool voids such runs, so the whole-macro rows are not signed off even where the repeated runs meet them (the figures below are the repeated runs'). `signoff/pending` lists what is not met or not signed off.
+Every figure below is from the schematic and from one `signoff run` of this design in a clean clone (the whole of `make test`, 3751 s on 8 cores), at the corners tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn (layout/amp.py, figure below); its DRC, LVS and open-loop gain row (84.5 to 88 dB on the extracted amplifier) pass in `signoff/amp.toml`, but the macro's rows still simulate its schematic. Whole-macro runs start from the state that continuous conversion leaves before a track. About 4 % of them stop once on a too small timestep and are repeated by the bench; the sign-off tool voids such runs, so rows marked voided are not signed off even where the figure meets the limit. `signoff/pending` lists what is not met or not signed off.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| offset after trim, 10 samples at each of 1.08, 1.2, 1.32 V, 27 °C | ≤ 200 µV | 334 µV worst (missed) | 272 µV worst (missed) | (same run as ss_cold) | 311 µV worst (missed) |
-| offset drift, 10 samples | ≤ 4 mV | 1.8 mV worst | 1.8 mV worst | (same run as ss_cold) | 1.8 mV worst |
-| gain error after trim | ≤ 0.5 % | 0.15 % | 0.43 % | 0.20 % | 1.19 % (missed) |
-| conversion, untrimmed | ≤ 8 LSB | 4 | 7 | 5 | 5 |
-| strobe period | 199 to 201 ns | 200 | 200 | 200 | 200 |
+| offset after trim, 10 samples at 1.08, 1.2, 1.32 V (voided) | ≤ 200 µV | 178 µV worst | 216 µV worst (missed) | (same run as ss_cold) | 234 µV worst (missed) |
+| offset drift, 10 samples (voided) | ≤ 4 mV | 2.0 mV worst over all runs | | | |
+| gain error after trim (voided) | ≤ 0.5 % | 0.17 % | 0.07 % | 0.40 % | 0.24 % |
+| conversion, untrimmed (voided) | ≤ 8 LSB | 5 | 7 | 5 | 5 |
+| strobe period (voided) | 199 to 201 ns | 200 | 200 | 200 | 200 |
 | transfer after trim (tt only) | ≤ 1 LSB | 1 | | | |
-| supply ripple | ≤ 1 LSB rms | 0.63 | 0.55 | 0.32 | 2.07 (missed) |
-| rail step | ≤ 1 LSB | 0 | 0 | 0 | 1 |
-| noise, 1 kHz to 20 MHz, estimate from .noise | ≤ 300 µV rms | 134 | 109 | 139 | 158 |
+| supply ripple (voided) | ≤ 1 LSB rms | 1.00 | 0.84 | 0.45 | 1.30 (missed) |
+| rail step (voided) | ≤ 1 LSB | 1 | 0 | 1 | 0 |
+| power | ≤ 3.2 mW | 1.32 | | | |
+| noise, estimate from .noise | ≤ 300 µV rms | 134 | 109 | 139 | 158 |
 | amplifier loop phase margin | ≥ 60° | 64.9 | 65.2 | 67.6 | 66.5 |
 | CMFB loop phase margin | ≥ 45° | 53.6 | 56.0 | 58.2 | 52.0 |
 | divider loop phase margin | ≥ 45° | 62.4 | 61.8 | 62.1 | 65.0 |
@@ -43,17 +44,17 @@ Every figure below is from the schematic (no block is drawn yet) and from one `s
 | loop gain at 100 Hz (own row) | ≥ 60 dB | 68.5 | 69.1 | 65.7 | 65.4 |
 | first-stage headroom (own row) | ≥ 50 mV | 66 | 61 | 68 | 51 |
 | closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.66 | 1.62 | 1.09 (missed) | 1.89 |
-| steady state, first against third conversion (own row) | ≤ 0.1 code | 0.30 (missed) | 0.14 (missed) | 0.31 (missed) | 1.58 (missed) |
-| numerics against a tight reference (own row) | ≤ 0.1 code | | 0.17 (missed) | | |
+| steady state, first against third conversion (own row) | ≤ 0.1 code | 0.05 (voided) | 0.09 | 0.04 | 0.09 |
+| numerics against a tight reference (own row) | ≤ 0.1 code | (reference stopped) | 0.13 at 150 mA before the reference stopped | | |
 | track settling (own row) | ≤ 0.8 mV | 0.28 | 0.21 | 0.32 | 0.36 |
 | sampling kick (own row) | ≤ 78 µV | 27 | 24 | 44 | 23 |
-| summing-node peak (own row) | ≤ 1.5 V | 0.68 | 0.81 | 0.65 | 0.63 |
-| gain-switch resistance (own row) | ≤ 76 Ω | 21 | 19 | 31 | 22 |
 | first code after power-up (own row) | 0 LSB | 0 | 0 | | |
 
-At tt with mismatch (10 samples): sink ratio 0.23 % 3σ against 0.24 %, trim DAC DNL −0.63 step worst against −1, σ of the split-MSB ratio 0.045 % against 0.14 % (hand figure 0.070 %).
+At tt with mismatch (10 samples): sink ratio 0.23 % 3σ against 0.24 %, trim DAC DNL −0.63 step worst against −1, σ of the split-MSB ratio 0.046 % against 0.14 %.
 
-The run took 5945 s (99 minutes) on 8 cores, against 45 minutes. The 90 trims took 4 to 12 conversions each (6 to 9 typically) and 5 sign runs for their offset figure, the 30 drift runs 30 sign runs each. A conversion costs 10 to 20 s of CPU and a sign run 4 to 6 s on this machine; `make benchmark` prints the figures for one conversion and one trim.
+![amplifier layout](doc/amp_layout.png)
+
+The amplifier layout is 167.8 × 268.4 µm, drawn by `make layout` (`layout/amp.py`); the picture is made from its GDS by `scripts/layout_png.py`.
 
 ![codes at tt](doc/main_tt_codes.png)
 
@@ -93,7 +94,7 @@ Reset holds the sampling switches open with the bottom plates in the sampling pa
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/kirshunt.toml` runs every bench at every corner and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/kirshunt.toml` (and `signoff/amp.toml` for the drawn amplifier) runs every check and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
