@@ -68,8 +68,9 @@ xdut shp shn vrailpin avdd 0 ibias vref vcm clk rst_n
 * output, which sits about 0.371 V/A of shunt current off 0.6 V. Pinned at 0.6 V + AVDD on both
 * sides, the capacitor on the higher output went into the hold a fifth of a volt short, did not
 * recharge in the first hold at ss_cold, and the switch stayed open through the first track.
-.ic v(xdut.xdac.xboot_p.gate)={0.6 + 0.9*vdd + 0.371*(ishunt - 0.5)} v(xdut.xdac.xboot_p.ctop)={0.6 + 0.9*vdd + 0.371*(ishunt - 0.5)}
-.ic v(xdut.xdac.xboot_n.gate)={0.6 + 0.9*vdd - 0.371*(ishunt - 0.5)} v(xdut.xdac.xboot_n.ctop)={0.6 + 0.9*vdd - 0.371*(ishunt - 0.5)}
+.param boot_p={0.6 + 0.9*vdd + 0.371*(ishunt - 0.5)} boot_n={0.6 + 0.9*vdd - 0.371*(ishunt - 0.5)}
+.ic v(xdut.xdac.xboot_p.gate)={boot_p} v(xdut.xdac.xboot_p.ctop)={boot_p}
+.ic v(xdut.xdac.xboot_n.gate)={boot_n} v(xdut.xdac.xboot_n.ctop)={boot_n}
 * The comparator's output latch is bistable while the comparator rests, and a symmetric start
 * (gmin stepping) leaves it balanced; resolving that in the transient stopped runs on a too small
 * timestep. It starts holding a low decision.
