@@ -89,12 +89,13 @@ def trim_bench(bench):
 def drift(bench):
     """Largest move of the sign toggle from 27 C and 3.3 V over the corners of the temperature and rail box.
 
-    Each point bisects +-6.4 mV to 200 uV in six sign runs; a point past the span widens it.
+    The trimmed point bisects +-800 uV to 200 uV in three sign runs, the corners +-3.2 mV in five;
+    a point past its span widens it.
     """
     reference = dict(temp=TRIM_TEMP, vrail=TRIM_RAIL)
     words = trimmed(bench, **reference)
-    span = dict(first_span_uv=6400.0, resolution_uv=200.0)
-    start = offset_at(bench, words, **span, **reference)
+    span = dict(first_span_uv=3200.0, resolution_uv=200.0)
+    start = offset_at(bench, words, first_span_uv=800.0, resolution_uv=200.0, **reference)
     moves = []
     # The offset moves monotonically with temperature and rail, so its largest move lies at a corner of the box.
     for temp in (-40, 85):

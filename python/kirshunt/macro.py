@@ -21,9 +21,14 @@ DECK = ROOT / "benches" / "macro.sp"
 OUTPUTS = ["valid", "sign", *(f"mag{bit}" for bit in range(7, -1, -1)), "dp8", "dn8", "topp", "topn"]
 MAGNITUDE = [f"mag{bit}" for bit in range(7, -1, -1)]
 
-# Production settings, held to a tight reference by the numerics bench
-PRODUCTION = {"xtrtol": 7, "max_step_ns": 1.0, "options": ""}
-REFERENCE = {"xtrtol": 0, "max_step_ns": 0.005, "options": "reltol=1e-5 abstol=1e-15 chgtol=1e-17"}
+# Production settings, held to a tight reference by the numerics bench. With XSPICE's truncation
+# tolerance overridden to 7, the step grew to 60 to 85 ps inside the comparator's regeneration and
+# about 8 % of conversions stopped on a too small timestep (a Newton iterate reached NaN, and every
+# smaller step started from it); with 3, 2 of about 355 (about 25 % more CPU), with XSPICE's own 1,
+# 2 of about 350 (about 50 % more). The reference keeps the default current and charge
+# tolerances: at 1e-15 A and 1e-17 C it stopped on a too small timestep itself.
+PRODUCTION = {"xtrtol": 3, "max_step_ns": 1.0, "options": ""}
+REFERENCE = {"xtrtol": 0, "max_step_ns": 0.005, "options": "reltol=1e-4"}
 GUESS_SPAN_A = 0.05
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
 
