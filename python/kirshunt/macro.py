@@ -21,13 +21,15 @@ DECK = ROOT / "benches" / "macro.sp"
 OUTPUTS = ["valid", "sign", *(f"mag{bit}" for bit in range(7, -1, -1)), "dp8", "dn8", "topp", "topn"]
 MAGNITUDE = [f"mag{bit}" for bit in range(7, -1, -1)]
 
-# Production settings, held to a tight reference by the numerics bench. With XSPICE's truncation
-# tolerance overridden to 7, the step grew to 60 to 85 ps inside the comparator's regeneration and
-# about 8 % of conversions stopped on a too small timestep (a Newton iterate reached NaN, and every
-# smaller step started from it); with 3, 2 of about 355 (about 25 % more CPU), with XSPICE's own 1,
-# 2 of about 350 (about 50 % more). The reference keeps the default current and charge
-# tolerances: at 1e-15 A and 1e-17 C it stopped on a too small timestep itself.
-PRODUCTION = {"xtrtol": 3, "max_step_ns": 1.0, "options": ""}
+# Production settings, held to a tight reference by the numerics bench. xtrtol 0 leaves XSPICE's
+# own truncation tolerance. Overridden to 7 for speed, the step grew to 60 to 85 ps inside the
+# comparator's regeneration and about 8 % of conversions stopped on a too small timestep (a Newton
+# iterate reached NaN, and every smaller step started from it); XSPICE's own stopped 2 of about 424,
+# for about 50 % more CPU. An override of 3 stopped as rarely, but rejected steps after the logic
+# had been called, and the co-simulation then reported time reversals in 9 of 74 trims of a sign-off
+# run. The reference keeps the default current and charge tolerances: at 1e-15 A and 1e-17 C it
+# stopped on a too small timestep itself.
+PRODUCTION = {"xtrtol": 0, "max_step_ns": 1.0, "options": ""}
 REFERENCE = {"xtrtol": 0, "max_step_ns": 0.005, "options": "reltol=1e-4"}
 GUESS_SPAN_A = 0.05
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
@@ -146,10 +148,10 @@ class Macro:
         current = float(re.search(r"(?m)^\.param ishunt=(\S+)", inputs).group(1))
         guess = self.guess(key, current, inputs)
         # A guess from far-off inputs can lead Newton astray, or to a state whose transient stops
-        # on a too small timestep; then the run starts again without a guess, then with XSPICE's
-        # own trtol, and at last with a firmer node shunt (10 GOhm, 0.06 nA on a summing node,
+        # on a too small timestep; then the run starts again without a guess, and at last with a
+        # firmer node shunt (10 GOhm, 0.06 nA on a summing node,
         # under 3 % of a trim step), which once was the only way at ss_hot.
-        ways = ([(guess, None)] if guess else []) + [("", None), ("", 0), ("$firm", None)]
+        ways = ([(guess, None)] if guess else []) + [("", None), ("$firm", None)]
         for number, (way, xtrtol) in enumerate(ways):
             (self.folder / "guess.sp").write_text(("" if way == "$firm" else way) + "\n")
             text = deck.replace(".option rshunt=1e12", ".option rshunt=1e10 gmin=1e-11") if way == "$firm" else deck
