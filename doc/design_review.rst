@@ -100,7 +100,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R15
      - CI took 100 minutes and cut the trim and drift runs by time.
      - blocks the CI check
-     - No run is cut by time. Trims take at most 12 conversions (a bound by count), the offset figure 5 sign runs, each drift point 6. Runs start from the previous run's state just after its operating point. xtrtol = 7 is used as the numerics row allows.
+     - No run is cut by time. Trims take at most 12 conversions (a bound by count), the offset figure 5 sign runs, each drift point 6. Runs start from the nearest earlier run's state just after its operating point. Whole-macro runs keep XSPICE's own truncation tolerance: an override of 7 cost about 40 % less CPU but stopped about 8 % of conversions on a too small timestep.
      - ``make benchmark``; each search bench prints its run counts; CI time in the README
    * - R16
      - The track bench held the comparator clock at 0 V and drove SAMPLE from a PWL.
@@ -120,12 +120,12 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R19
      - The one-word search resolution leaves up to 100 uV of offset.
      - costs offset margin
-     - The budget carries 100 uV for the word. The step is measured from the searches and used for the gain estimate. The gain-word vernier is not used, since the offset row did not need it on the schematic.
+     - The budget carries 100 uV for the word. The step is measured from the searches and used for the gain estimate. The gain-word vernier is not used. A gain step moves the code at 150 mA by 0.44 code, close to a whole word, so only four steps split a word in half, and the offset word is an integer anyway, so a vernier search would bring the worst residual from 100 uV to 75 uV at two more conversions a trim.
      - ``tests/test_trim.py`` (nulls just past a whole word, with and without gain error); row ``offset_after_trim``
    * - R20
      - A drift bisection whose decisions all go one way read as the end of its span.
      - false results
-     - A bisection checks the end when every decision went one way and widens its span tenfold if the step lies beyond. Drift points span +-6.4 mV in six runs.
+     - A bisection checks the end when every decision went one way and widens its span tenfold if the step lies beyond. The trimmed point is bisected over +-0.8 mV in three sign runs and each corner of the temperature and rail box over +-3.2 mV in five, to 200 uV.
      - ``tests/test_trim.py`` (transitions outside the first span in both directions); row ``offset_drift``
    * - R21
      - With SAMPLE high through reset the bootstrap capacitors never charged, and the first code after power-up was wrong at ss_cold.
@@ -135,5 +135,5 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R22
      - Whole-macro codes moved by up to two with simulator tolerances and with the path to the operating point.
      - false results
-     - The top plates start on the amplifier outputs, not wherever the operating point leaves them. The production settings (default reltol, xtrtol = 7, 1 ns largest step) are held to a tight reference.
+     - The top plates start on the amplifier outputs, not wherever the operating point leaves them. The production settings (default reltol, XSPICE's own truncation tolerance, 1 ns largest step) are held to a tight reference (5 ps largest step, reltol 1e-4).
      - bench ``numerics``, row ``numerics`` (at most 0.1 code) at tt and ss_cold

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import macro, trim
+from . import benches, macro, trim
 from .ngspice import ROOT
 
 
@@ -20,7 +20,9 @@ def main(argv=None):
         bench.convert(trim.LOW_MA, 0, trim.GAIN_NOMINAL)
         rows.append((corner, "conversion", bench.cpu_s - before_cpu, bench.runs - before_runs))
         before_cpu, before_runs = bench.cpu_s, bench.runs
-        words = trim.trim(bench.convert)
+        # The trim procedure runs at 27 C and 3.3 V whatever the corner's own temperature and rail.
+        at = dict(temp=benches.TRIM_TEMP, vrail=benches.TRIM_RAIL)
+        words = trim.trim(lambda current, offset, gain: bench.convert(current, offset, gain, **at))
         rows.append((corner, f"trim (words {words.offset_word}, {words.gain_word})", bench.cpu_s - before_cpu,
                      bench.runs - before_runs))
     print(f"{'corner':8} {'what':32} {'CPU s':>8} {'runs':>5}")
