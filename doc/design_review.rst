@@ -91,7 +91,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - Every bench read the first conversion after an operating point, which continuous conversion never produces.
      - false results
      - Every whole-macro run starts from the state that continuous conversion leaves before a track. The operating point is taken with the sampling control pinned to tracking, so the top plates sit on the amplifier outputs and no bootstrap device loads them, and with each switch gate 0.9 AVDD over its output. The switches open about 3 ns after t = 0, as after a sampling edge, the clock rests while the bootstrap capacitors recharge, and the first falling edge after reset starts a full track. The earlier start (gates pinned at one level, 3 ns of hold) left 0.30 code at tt and 1.58 at ff_hot, since a hold-side device loaded the outputs at the operating point and the capacitors began the first track part-charged.
-     - bench ``steady``, row ``steady_state`` (at most 0.1 code): 0.05 to 0.09 code over the corners, voided at tt by a repeated run (listed)
+     - bench ``steady``, row ``steady_state`` (at most 0.1 code): 0.001 to 0.06 code over the corners in the last clean-clone sign-off run
    * - R14
      - DAC unit capacitors copied with m= shared one mismatch draw at a unit's sigma.
      - false results

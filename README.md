@@ -23,18 +23,18 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-Every figure below is from the schematic and from one `signoff run` of this design in a clean clone (the whole of `make test`, 3751 s on 8 cores), at the corners tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn (layout/amp.py, figure below); its DRC, LVS and open-loop gain row (84.5 to 88 dB on the extracted amplifier) pass in `signoff/amp.toml`, but the macro's rows still simulate its schematic. Whole-macro runs start from the state that continuous conversion leaves before a track. About 4 % of them stop once on a too small timestep and are repeated by the bench; the sign-off tool voids such runs, so rows marked voided are not signed off even where the figure meets the limit. `signoff/pending` lists what is not met or not signed off.
+Every figure below is from the schematic and from one `signoff run` of this design in a clean clone (the whole of `make test`, 5780 s on 8 cores), at the corners tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The two offset rows set their own temperatures and rails (trim at 27 °C and 3.3 V), so their ss_cold column stands for the ss process. The amplifier is drawn (layout/amp.py, figure below); its DRC, LVS and open-loop gain row (84.5 to 88 dB on the extracted amplifier) pass in `signoff/amp.toml`, but the macro's rows still simulate its schematic. Whole-macro runs start from the state that continuous conversion leaves before a track. Nine of about 2,220 whole-macro runs stopped once on a too small timestep and were repeated by the bench; the sign-off tool voids such runs, so the two offset rows are not signed off although every figure meets its limit. `signoff/pending` lists what is not met or not signed off.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| offset after trim, 10 samples at 1.08, 1.2, 1.32 V (voided) | ≤ 200 µV | 178 µV worst | 216 µV worst (missed) | (same run as ss_cold) | 234 µV worst (missed) |
-| offset drift, 10 samples (voided) | ≤ 4 mV | 2.0 mV worst over all runs | | | |
-| gain error after trim (voided) | ≤ 0.5 % | 0.17 % | 0.07 % | 0.40 % | 0.24 % |
-| conversion, untrimmed (voided) | ≤ 8 LSB | 5 | 7 | 5 | 5 |
-| strobe period (voided) | 199 to 201 ns | 200 | 200 | 200 | 200 |
-| transfer after trim (tt only) | ≤ 1 LSB | 1 | | | |
-| supply ripple (voided) | ≤ 1 LSB rms | 1.00 | 0.84 | 0.45 | 1.30 (missed) |
-| rail step (voided) | ≤ 1 LSB | 1 | 0 | 1 | 0 |
+| offset after trim, 10 samples at 1.08, 1.2, 1.32 V (5 of 90 runs voided) | ≤ 200 µV | 122 µV worst | 141 µV worst | (same run as ss_cold) | 103 µV worst |
+| offset drift, 10 samples (3 of 30 runs voided) | ≤ 4 mV | 1.6 mV worst | 1.8 mV worst | (same run as ss_cold) | 1.6 mV worst |
+| gain error after trim | ≤ 0.5 % | 0.03 % | 0.28 % | 0.39 % | 0.13 % |
+| conversion, untrimmed | ≤ 8 LSB | 5 | 6 | 5 | 5 |
+| strobe period | 199 to 201 ns | 200 | 200 | 200 | 200 |
+| transfer after trim (tt only) | ≤ 1 LSB | 0 | | | |
+| supply ripple | ≤ 1 LSB rms | 0 | 0.63 | 0.32 | 0 |
+| rail step | ≤ 1 LSB | 0 | 0 | 0 | 0 |
 | power | ≤ 3.2 mW | 1.32 | | | |
 | noise, estimate from .noise | ≤ 300 µV rms | 134 | 109 | 139 | 158 |
 | amplifier loop phase margin | ≥ 60° | 64.9 | 65.2 | 67.6 | 66.5 |
@@ -44,8 +44,8 @@ Every figure below is from the schematic and from one `signoff run` of this desi
 | loop gain at 100 Hz (own row) | ≥ 60 dB | 68.5 | 69.1 | 65.7 | 65.4 |
 | first-stage headroom (own row) | ≥ 50 mV | 66 | 61 | 68 | 51 |
 | closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.66 | 1.62 | 1.09 (missed) | 1.89 |
-| steady state, first against third conversion (own row) | ≤ 0.1 code | 0.05 (voided) | 0.09 | 0.04 | 0.09 |
-| numerics against a tight reference (own row) | ≤ 0.1 code | (reference stopped) | 0.13 at 150 mA before the reference stopped | | |
+| steady state, first against third conversion (own row) | ≤ 0.1 code | 0.001 | 0.06 | 0.002 | 0.001 |
+| numerics against a reference at reltol 1e-4 and 5 ps steps (own row) | ≤ 0.1 code | 0.018 | 0.006 | | |
 | track settling (own row) | ≤ 0.8 mV | 0.28 | 0.21 | 0.32 | 0.36 |
 | sampling kick (own row) | ≤ 78 µV | 27 | 24 | 44 | 23 |
 | first code after power-up (own row) | 0 LSB | 0 | 0 | | |
@@ -77,7 +77,7 @@ Two more targets serve the design work. `make benchmark` prints the CPU time of 
 |---|---|---|
 | tt | 24.7 s, 1 run | 119.8 s, 6 conversions |
 | ss_cold | 25.6 s, 1 run | 134.7 s, 6 conversions |
- `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the sign-off corners leave out (`crossings/crossings.toml`) and writes `doc/crossings.rst`.
+ `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the sign-off corners leave out (`crossings/crossings.toml`) and writes `doc/crossings.rst`. Its run on this design (schematic, 49 minutes on one core) meets every row of the seven benches at the four crossings except the band limit at both crossings of the passives against the transistors (1.09 and 2.81 MHz).
 
 ## Conversion
 
