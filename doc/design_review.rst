@@ -91,7 +91,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - Every bench read the first conversion after an operating point, which continuous conversion never produces.
      - false results
      - Every whole-macro run starts from the state that continuous conversion leaves before a track. The operating point is taken with the sampling control pinned to tracking, so the top plates sit on the amplifier outputs and no bootstrap device loads them, and with each switch gate 0.9 AVDD over its output. The switches open about 3 ns after t = 0, as after a sampling edge, the clock rests while the bootstrap capacitors recharge, and the first falling edge after reset starts a full track. The earlier start (gates pinned at one level, 3 ns of hold) left 0.30 code at tt and 1.58 at ff_hot, since a hold-side device loaded the outputs at the operating point and the capacitors began the first track part-charged.
-     - bench ``steady``, row ``steady_state`` (at most 0.1 code): 0.001 to 0.06 code over the corners in the last clean-clone sign-off run
+     - bench ``steady``, row ``steady_state`` (at most 0.1 code): 0.001 to 0.06 code over the corners in the last clean-clone sign-off run (schematic)
    * - R14
      - DAC unit capacitors copied with m= shared one mismatch draw at a unit's sigma.
      - false results
@@ -100,7 +100,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R15
      - CI took 100 minutes and cut the trim and drift runs by time.
      - blocks the CI check
-     - No run is cut by time. Trims take at most 12 conversions (a bound by count), the offset figure 5 sign runs, each drift point 6. Runs start from the nearest earlier run's state just after its operating point. Whole-macro runs keep XSPICE's own truncation tolerance: an override of 7 cost about 40 % less CPU but stopped about 8 % of conversions on a too small timestep.
+     - No run is cut by time. Trims take at most 12 conversions (a bound by count), the offset figure 5 sign runs, each drift point 6. Runs start from the nearest earlier run's state just after its operating point, and a run that fails is repeated once without that guess, at the same tolerances. Whole-macro runs keep XSPICE's own truncation tolerance: an override of 7 cost about 40 % less CPU but stopped about 8 % of conversions on a too small timestep.
      - ``make benchmark``; each search bench prints its run counts; CI time in the README
    * - R16
      - The track bench held the comparator clock at 0 V and drove SAMPLE from a PWL.

@@ -55,6 +55,8 @@ Corners and mismatch
 - **lv PMOS trim mirror leaked at word 0.** 0.34 nA at ff_hot through the output device at VSG near zero, against a 2.5 nA step. The mirror is hv (45 pA).
 - **Trim step spread of 12 % between samples.** The small hv units of the reference chain set it. Larger units bring it to 7 %.
 - **Band limit at ss_hot (open).** 1.087 MHz against 1.2 MHz. The rsil and cmim spread between ss_hot and ff_hot exceeds the width of the 1.2 to 1.9 MHz window, so C_f cannot place both ends (listed as pending).
+- **Band limit at the passive crossings (open).** ``make crossings`` (schematic, nominal devices) gave 1.094 MHz at ff MOS, 85 C with wcs passives and 2.81 MHz at ss MOS, -40 C with bcs passives, against 1.2 to 1.9 MHz. The band limit follows R_f and C_f, so it moves with the passives' corner and temperature whatever the MOS corner, the cause of the ss_hot miss. The same fix (a trimmed C_f or a lower-spread R_f) is needed.
+- **Crossings script read a miss as a failed run (fixed).** ``scripts/crossings.py`` dropped a bench's figures whenever ``signoff sim`` exited non-zero, which it does on a missed row, and it named a back-end bench that no configuration defined. Misses are now read as misses, and ``crossings/crossings.toml`` defines the back-end bench with its rows.
 - **Sink matching over budget.** 0.247 % (3 sigma) against 0.24 %. The sinks are 2000 um2 each instead of 1500 (0.225 %).
 - **d_cosim drives every output low at the operating point.** The four bits that reset high read 0, so the held top plates jumped 0.2 V at t = 0. Those outputs leave the logic inverted and pass kit inverters.
 - **One Icarus per process.** A second d_cosim instance of the same compiled logic refuses to run, and an ``op`` before ``tran`` leaves the co-simulated logic dead. The first-code bench runs one input per run, and the whole-macro deck takes its state just after the operating point by stopping the transient at 10 ps rather than by a separate ``op``.
@@ -82,6 +84,7 @@ Whole-macro simulation
 - **First-code bench read 4 VALID pulses as fewer.** The pulse count is a mean times a length and came out a hair under 4 at ss_cold, so a correct run read as failed (999). The bench now compares with 3.5.
 - **Runs stopping on a too small timestep (cause found, mostly fixed).** About 2 % of whole-macro runs stop once (5 of 227 runs of six drift benches; 1 of 8 four-conversion runs at 850.0 mA, tt, and none at 849.4 to 851 mA in steps of 0.3 mA). A failing run fails again when repeated with the same inputs, at the same time: at 850.0 mA, tt, 0.58 ns after the comparator clock rises for the eighth decision of the second or third conversion, in regeneration with 11 mV at the comparator input, not near metastability. It is not the linear solver (KLU stops at the same point), not the iteration limit (itl4 = 100 stops there too), and the trapezoidal method is worse than Gear (8 of 142 runs), a 100 ps logic delay no better (3 of 87). Each bench repeats such a run without a guess, and the sign-off tool voids the run (listed). Of the first 372 trim-bench runs of a clean-clone sign-off run with the tracking start, 15 stopped on a too small timestep, all in conversions, and 10 guessed operating points ended in failed source stepping, while none of the runs without a guess did; a bleeder on the comparator's integration nodes (5 of 70) and 1 to 2 fF on its nodes (3 of 31) did not help.
 - **Runs stopping on a too small timestep: the cause (mostly fixed).** The stops are Newton failures: every step from the last accepted point fails down to 1.25e-21 s. With ngspice's debug output on (``set ngdebug``) the failing runs report NaN at the first node (``shn``) in every iteration, and the divider's resistor models warn of voltages past their range just before it: one wild iterate reaches a NaN, and every smaller step starts from it. A stop and resume just before the failure (which restarts the integrator at a breakpoint) passes, and the same stop happens with the logic replaced by fixed sources, so the co-simulation is not the cause. Most stops came 0.4 to 1 ns after the comparator clock rose, after the step had grown to 60 to 85 ps inside the regeneration with XSPICE's truncation tolerance overridden to 7 for speed. Runs of 1.5 us from three failing decks (tt, ff_hot, ss_cold; 16 currents each, hand runs, schematic) stopped in 7 of about 83 conversions at trtol 7; KLU (4 of 99), a pivot threshold of 0.1 (5 of 95) and a 10 GOhm node shunt (4 of 105) did not help; trtol 3 stopped in 2 of about 355 (about 25 % more CPU), trtol 1, XSPICE's own, in 2 of about 424 (about 50 % more). Production runs use XSPICE's own tolerance. An override of 3 was tried first in a clean-clone sign-off run: it rejected steps after the co-simulated logic had been called, and the logic then reported a time reversal of about 1.5 ps at every later clock edge, an ngspice error in every run of 9 of the first 74 trims; the nine failing decks gave no reversal at XSPICE's own tolerance or at 7 (hand runs). The stops left have the same NaN signature: in regeneration, at a clock edge, and in the first 20 ns after the operating point with the divider's sink sources as the trouble node. Which device model first returns NaN is not found: ngspice does not name it, and the resistor model's velocity-saturation solve, evaluated in Python with the kit's parameters over -400 to 100 V, gave none. A given stop depends on the exact sequence of steps rather than on one circuit state. An eight-conversion run at ss_hot (seed 2, 150 mA, trtol 7) that stops 0.85 ns after its first track starts passes with a largest step of 0.5 or 0.9 ns instead of 1 ns, with a 1 GOhm node shunt or with reltol 1e-4, and still stops with gmin at 1e-10. Breakpoints every 20 ps through the first nanosecond after the comparator clock rises (a trial whose breakpoint list was partly out of order, so not every window had them) doubled the CPU and stopped 5 of 24 such runs against 6 of 24 without them (tt, ss_cold, ss_hot and ff_hot, two seeds, 150, 500 and 850 mA; hand runs, schematic). In that run's debug output the only NaN warnings come from the first Newton solve of the operating point, before gmin stepping, and ngspice prints no more than ten, so the transient's NaN is not named there either. In the clean-clone sign-off run at XSPICE's own tolerance, 9 of about 2,220 whole-macro runs stopped this way (5 trims and 3 drift runs voided), and 16 guessed operating points ended in failed source stepping and were repeated without a guess.
+- **Last retry outside the numerics row (fixed).** A run that failed with a guess and again without one was tried a third time with a 10 GOhm node shunt and gmin at 1e-11, settings that the numerics bench does not hold to its reference. In the clean-clone sign-off run one conversion of one trim (ss_cold, 1.32 V, sample 4, 141 uV) took that way. The third way is removed, so such a run now fails its bench, and ngspice runs have no time limit either (a 30-minute cut had been left in the run helper).
 - **Benchmark trim at the corner's own temperature.** ``make benchmark`` trimmed at -40 C and 3.0 V for ss_cold, where the offset step is about a fifth smaller and the untrimmed offset larger than at 27 C; the search needed a second round and stopped at its limit of 12 conversions. The trim procedure is defined at 27 C and 3.3 V, and the benchmark now trims there at every corner.
 
 Amplifier layout

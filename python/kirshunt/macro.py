@@ -148,16 +148,13 @@ class Macro:
         current = float(re.search(r"(?m)^\.param ishunt=(\S+)", inputs).group(1))
         guess = self.guess(key, current, inputs)
         # A guess from far-off inputs can lead Newton astray, or to a state whose transient stops
-        # on a too small timestep; then the run starts again without a guess, and at last with a
-        # firmer node shunt (10 GOhm, 0.06 nA on a summing node,
-        # under 3 % of a trim step), which once was the only way at ss_hot.
-        ways = ([(guess, None)] if guess else []) + [("", None), ("$firm", None)]
-        for number, (way, xtrtol) in enumerate(ways):
-            (self.folder / "guess.sp").write_text(("" if way == "$firm" else way) + "\n")
-            text = deck.replace(".option rshunt=1e12", ".option rshunt=1e10 gmin=1e-11") if way == "$firm" else deck
-            (self.folder / "run.sp").write_text(inputs if xtrtol is None else re.sub(r"xtrtol_set=\S+", "xtrtol_set=0", inputs))
+        # on a too small timestep; then the run starts again without a guess. Every way keeps the
+        # production tolerances that the numerics bench holds to its reference.
+        ways = ([guess] if guess else []) + [""]
+        for number, way in enumerate(ways):
+            (self.folder / "guess.sp").write_text(way + "\n")
             try:
-                ngspice.run(text, self.folder, "convert")
+                ngspice.run(deck, self.folder, "convert")
                 break
             except SimulationError as error:
                 for part in ("run", "guess"):      # the failed run's inputs, beside its deck and log

@@ -62,17 +62,13 @@ def environment(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
 
 
-def run(deck_text, folder, name="run", timeout=1800):
+def run(deck_text, folder, name="run"):
     """Run a deck in batch mode and return its log; any ngspice error raises."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(folder), capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} ran past {timeout} s") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(folder), capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode or (found := ERROR.search(log)):
