@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: setup logic layout main unit rtl-test signoff test benchmark crossings clean
+.PHONY: setup logic layout extract main unit rtl-test signoff test benchmark crossings clean
 
 setup:
 	bash scripts/setup.sh
@@ -28,20 +28,26 @@ build/spice/amp_core.sp: spice/amp.sp
 	mkdir -p build/spice
 	sed '/^\* WIRE LOADS/,/^$$/d' spice/amp.sp > $@
 
+# AMPLIFIER EXTRACTION
+# The whole-macro runs simulate the extracted amplifier with its parallel fingers merged.
+extract: layout
+	signoff extract signoff/amp.toml amp
+	$(PYTHON) scripts/reduce_extracted.py
+
 # The committed picture of the layout, made again by hand after a change
 doc/amp_layout.png: build/layout/amp.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py
 
 # MAIN JOB
-main: setup logic
+main: setup logic extract
 	$(PYTHON) -m kirshunt.main
 
 # SIMULATION COST
-benchmark: setup logic
+benchmark: setup logic extract
 	$(PYTHON) -m kirshunt.benchmark
 
 # CROSSINGS OUTSIDE CI
-crossings: setup logic
+crossings: setup logic extract
 	$(PYTHON) scripts/crossings.py
 
 # TESTS
@@ -54,7 +60,7 @@ rtl-test:
 	vvp -n build/kirshunt_sar_tb.vvp | tee build/kirshunt_sar_tb.log
 	grep -q '^PASS' build/kirshunt_sar_tb.log
 
-signoff: logic layout
+signoff: logic layout extract
 	status=0; for config in signoff/amp.toml signoff/kirshunt.toml; do signoff run $$config || status=1; done; exit $$status
 
 test: setup logic unit rtl-test signoff

@@ -120,18 +120,21 @@ if abs(vcm_out - 0.6) > 0.05
 end
 
 * FIRST-STAGE HEADROOM
-* VDS - VDSsat of every device of the folded cascode, in mV.
-let h_tail = 1000*(abs(@n.xamp.xm_tail.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_tail.nsg13_lv_nmos[vdss]))
-let h_in_p = 1000*(abs(@n.xamp.xm_in_p.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_in_p.nsg13_lv_nmos[vdss]))
-let h_in_n = 1000*(abs(@n.xamp.xm_in_n.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_in_n.nsg13_lv_nmos[vdss]))
-let h_fold_p = 1000*(abs(@n.xamp.xm_fold_p.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_fold_p.nsg13_lv_pmos[vdss]))
-let h_fold_n = 1000*(abs(@n.xamp.xm_fold_n.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_fold_n.nsg13_lv_pmos[vdss]))
-let h_pcas_p = 1000*(abs(@n.xamp.xm_pcas_p.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_pcas_p.nsg13_lv_pmos[vdss]))
-let h_pcas_n = 1000*(abs(@n.xamp.xm_pcas_n.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_pcas_n.nsg13_lv_pmos[vdss]))
-let h_ncas_p = 1000*(abs(@n.xamp.xm_ncas_p.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_ncas_p.nsg13_lv_nmos[vdss]))
-let h_ncas_n = 1000*(abs(@n.xamp.xm_ncas_n.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_ncas_n.nsg13_lv_nmos[vdss]))
-let h_branch_p = 1000*(abs(@n.xamp.xm_branch_p.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_branch_p.nsg13_lv_nmos[vdss]))
-let h_branch_n = 1000*(abs(@n.xamp.xm_branch_n.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_branch_n.nsg13_lv_nmos[vdss]))
+* VDS - VDSsat of every device of the folded cascode, in mV. The amplifier is the reduced
+* extraction, whose merged devices are named after their gate and then their source and drain
+* nets in alphabetical order (scripts/reduce_extracted.py). The model reports VDS and VDSsat
+* with source and drain in conducting order, so the order on the instance line does not matter.
+let h_tail = 1000*(abs(@n.xamp.xm_ibias_avss_tail.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_ibias_avss_tail.nsg13_lv_nmos[vdss]))
+let h_in_p = 1000*(abs(@n.xamp.xm_sump_foldp_tail.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_sump_foldp_tail.nsg13_lv_nmos[vdss]))
+let h_in_n = 1000*(abs(@n.xamp.xm_sumn_foldn_tail.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_sumn_foldn_tail.nsg13_lv_nmos[vdss]))
+let h_fold_p = 1000*(abs(@n.xamp.xm_cmx_avdd_foldp.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_cmx_avdd_foldp.nsg13_lv_pmos[vdss]))
+let h_fold_n = 1000*(abs(@n.xamp.xm_cmx_avdd_foldn.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_cmx_avdd_foldn.nsg13_lv_pmos[vdss]))
+let h_pcas_p = 1000*(abs(@n.xamp.xm_cascode_p_foldp_gp.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_cascode_p_foldp_gp.nsg13_lv_pmos[vdss]))
+let h_pcas_n = 1000*(abs(@n.xamp.xm_cascode_p_foldn_gn.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm_cascode_p_foldn_gn.nsg13_lv_pmos[vdss]))
+let h_ncas_p = 1000*(abs(@n.xamp.xm_cascode_n_branchp_gp.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_cascode_n_branchp_gp.nsg13_lv_nmos[vdss]))
+let h_ncas_n = 1000*(abs(@n.xamp.xm_cascode_n_branchn_gn.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_cascode_n_branchn_gn.nsg13_lv_nmos[vdss]))
+let h_branch_p = 1000*(abs(@n.xamp.xm_ibias_avss_branchp.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_ibias_avss_branchp.nsg13_lv_nmos[vdss]))
+let h_branch_n = 1000*(abs(@n.xamp.xm_ibias_avss_branchn.nsg13_lv_nmos[vds]) - abs(@n.xamp.xm_ibias_avss_branchn.nsg13_lv_nmos[vdss]))
 echo "headroom (mV): tail $&h_tail, input $&h_in_p $&h_in_n, fold source $&h_fold_p $&h_fold_n"
 echo "headroom (mV): PMOS cascode $&h_pcas_p $&h_pcas_n, NMOS cascode $&h_ncas_p $&h_ncas_n, branch sink $&h_branch_p $&h_branch_n"
 let margins = vector(11)

@@ -54,7 +54,7 @@ Corners and mismatch
 - **Trim bus cascode did nothing.** A cascode fixes its source, not its drain, so the bus stayed at 0.88 V. Each bit now steers its source with a PMOS pass device or dumps it on VCM.
 - **lv PMOS trim mirror leaked at word 0.** 0.34 nA at ff_hot through the output device at VSG near zero, against a 2.5 nA step. The mirror is hv (45 pA).
 - **Trim step spread of 12 % between samples.** The small hv units of the reference chain set it. Larger units bring it to 7 %.
-- **Band limit at ss_hot (open).** 1.087 MHz against 1.2 MHz. The rsil and cmim spread between ss_hot and ff_hot exceeds the width of the 1.2 to 1.9 MHz window, so C_f cannot place both ends (listed as pending).
+- **Band limit at ss_hot (open, out of reach with C_f alone).** 1.087 MHz against 1.2 MHz. The band limit is set by R_f (rsil) and C_f (cap_cmim), so it follows the passives and the temperature, not the MOS corner. The kit's rsil sheet resistance is 6.02, 7.0 and 7.98 Ohm/sq at bcs, typ and wcs (-14 % to +14 %), its cmim area capacitance 0.9, 1.0 and 1.1 times typical, and rsil has a first-order coefficient of 3100 ppm/K. Between the sign-off corners ss_hot (wcs, 85 C) and ff_hot (bcs, 85 C) the R_f C_f product spreads by 1.14 x 1.10 / (0.86 x 0.90) = 1.62, before R_f's own line capacitance (1.73 measured), while the 1.2 to 1.9 MHz window allows 1.9 / 1.2 = 1.58. Over the whole range of the specification (bcs at -40 C against wcs at 85 C) the product spreads by 2.41. No single C_f meets both ends, whatever the amplifier. Attempts: first cut, C_f 23 um (1.06 MHz at ss_hot); C_f 23.05 um and 23.1 um with the folded-cascode amplifier (1.087 MHz at ss_hot, 1.89 MHz at ff_hot); each centring of C_f that lifts ss_hot over 1.2 MHz pushes ff_hot over 1.9 MHz. A band limit that meets the window needs a trimmed C_f (a trim input the specification does not give) or a pole set by a device whose spread cancels the passives'. The row stays listed as unmet with its best figure.
 - **Band limit at the passive crossings (open).** ``make crossings`` (schematic, nominal devices) gave 1.094 MHz at ff MOS, 85 C with wcs passives and 2.81 MHz at ss MOS, -40 C with bcs passives, against 1.2 to 1.9 MHz. The band limit follows R_f and C_f, so it moves with the passives' corner and temperature whatever the MOS corner, the cause of the ss_hot miss. The same fix (a trimmed C_f or a lower-spread R_f) is needed.
 - **Crossings script read a miss as a failed run (fixed).** ``scripts/crossings.py`` dropped a bench's figures whenever ``signoff sim`` exited non-zero, which it does on a missed row, and it named a back-end bench that no configuration defined. Misses are now read as misses, and ``crossings/crossings.toml`` defines the back-end bench with its rows.
 - **Sink matching over budget.** 0.247 % (3 sigma) against 0.24 %. The sinks are 2000 um2 each instead of 1500 (0.225 %).

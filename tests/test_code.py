@@ -121,3 +121,47 @@ def test_sampled_difference_interpolates_and_checks():
         code.sampled_difference(time, plus[:2], minus, 1e-9)
     with pytest.raises(code.GarbledCode):
         code.sampled_difference(time, np.array([0.6, np.nan, 0.7]), minus, 1e-9)
+
+
+def controls(value):
+    """DAC controls and last comparator output that the logic leaves for the code value."""
+    bits = [(value >> shift) & 1 for shift in range(8, -1, -1)]
+    split = (0, 1) if bits[0] else (1, 0)
+    second = (0, 1) if bits[1] else (1, 0)
+    plus = [1 - bit for bit in bits[2:8]]
+    minus = list(bits[2:8])
+    return split, second, plus, minus, bits[8]
+
+
+@pytest.mark.parametrize("value", [0, 1, 81, 254, 255, 256, 257, 431, 510, 511])
+def test_decided_code_reads_the_decisions(value):
+    assert code.decided_code(*controls(value)) == value
+
+
+def test_decided_code_halves_in_both_orders():
+    low, high = controls(0b011111111), controls(0b100000000)
+    assert code.decided_code(*low) == 255 and code.decided_code(*high) == 256
+    assert code.decided_code((1, 0), (0, 1), [1] * 6, [0] * 6, 0) == 0b010000000
+
+
+@pytest.mark.parametrize("broken", ["split", "binary", "last", "short"])
+def test_decided_code_garbled_controls_fail(broken):
+    split, second, plus, minus, last = controls(300)
+    if broken == "split":
+        split = (1, 1)
+    elif broken == "binary":
+        plus = [None] + plus[1:]
+    elif broken == "last":
+        last = None
+    else:
+        plus = plus[1:]
+    with pytest.raises(code.GarbledCode):
+        code.decided_code(split, second, plus, minus, last)
+
+
+def test_fine_code_continuous_across_a_transition():
+    # The same residue reads the same whatever the last decision was.
+    assert code.fine_code(153, 0.1 * code.DAC_LSB_MV) == pytest.approx(153.1)
+    assert code.fine_code(152, 0.1 * code.DAC_LSB_MV) == pytest.approx(153.1)
+    assert code.fine_code(152, -0.6 * code.DAC_LSB_MV) == pytest.approx(152.4)
+    assert code.fine_code(256, 1.2 * code.DAC_LSB_MV) == pytest.approx(258.2)

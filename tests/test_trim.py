@@ -127,3 +127,37 @@ def test_step_measured_from_the_searches(step_uv):
     high_word = trim.transition_word(converter, 850.0, 431, 16, 0)
     assert trim.measured_step_uv(low_start, low_word, high_start, high_word) == pytest.approx(step_uv, rel=0.06)
     assert trim.measured_step_uv(80, 2, 430, 1) == trim.OFFSET_STEP_UV
+
+
+@pytest.mark.parametrize("offset_uv, gain_pct", [(3130.0, 0.9), (-3170.0, -0.9), (2249.0, 0.0), (-51.0, 1.2)])
+def test_predicted_offset_against_the_toggle(offset_uv, gain_pct):
+    converter = Linear(offset_uv, gain_pct)
+    result = trim.trim(converter)
+    toggle = trim.offset_uv(lambda current: int(converter(current, result.offset_word, result.gain_word) >= 256),
+                            resolution_uv=5.0)
+    assert result.predicted_offset_uv == pytest.approx(toggle, abs=55.0)
+
+
+def test_bisection_from_the_prediction_takes_three_runs():
+    runs = []
+
+    def sign_at(current):
+        runs.append(current)
+        return int((current - 500.0) * 100.0 >= -37.0)
+
+    found = trim.offset_uv(sign_at, resolution_uv=25.0, first_span_uv=100.0, near_uv=-20.0)
+    assert found == pytest.approx(-37.0, abs=12.5) and len(runs) == 3
+
+
+@pytest.mark.parametrize("near_uv", [400.0, -400.0])
+def test_bisection_from_a_wrong_prediction_widens(near_uv):
+    found = trim.offset_uv(lambda current: int((current - 500.0) * 100.0 >= 0.0), 25.0, 100.0, near_uv)
+    assert found == pytest.approx(0.0, abs=12.5)
+
+
+def test_centre_offset_signs():
+    assert trim.centre_offset_uv(256) == 0.0
+    assert trim.centre_offset_uv(259) == pytest.approx(-600.0)
+    assert trim.centre_offset_uv(250) == pytest.approx(1200.0)
+    with pytest.raises(code.GarbledCode):
+        trim.centre_offset_uv(512)

@@ -62,9 +62,10 @@ def transfer(bench):
     figure("gain_word", words.gain_word)
 
 
-def offset_at(bench, words, first_span_uv=300.0, resolution_uv=20.0, **conditions):
+def offset_at(bench, words, first_span_uv=100.0, resolution_uv=25.0, **conditions):
+    """Sign toggle by bisection of sign runs, starting where the trim's own searches put it."""
     return trim.offset_uv(lambda current: bench.sign(current, words.offset_word, words.gain_word, **conditions),
-                          resolution_uv, first_span_uv)
+                          resolution_uv, first_span_uv, words.predicted_offset_uv)
 
 
 def step_near(bench, convert_at, target, near_ma, resolution_ma):
@@ -78,7 +79,7 @@ def trim_bench(bench):
     words = trimmed(bench)
     before = bench.runs
     offset = offset_at(bench, words)
-    say(f"trim: signed offset {offset:.1f} uV")
+    say(f"trim: signed offset {offset:.1f} uV, predicted by the searches {words.predicted_offset_uv:.1f} uV")
     figure("offset_uv", abs(offset))
     figure("offset_word", words.offset_word)
     figure("gain_word", words.gain_word)
@@ -87,25 +88,28 @@ def trim_bench(bench):
 
 
 def drift(bench):
-    """Largest move of the sign toggle from 27 C and 3.3 V over the corners of the temperature and rail box.
+    """Largest move of the trimmed offset from 27 C and 3.3 V over the corners of the temperature and rail box.
 
-    The trimmed point bisects +-800 uV to 200 uV in three sign runs, the corners +-3.2 mV in five;
-    a point past its span widens it.
+    Each point is one conversion at the centre of code 256, which reads the offset within +-100 uV.
+    The offset moves monotonically with temperature and rail, so its largest move lies at a corner of the box.
     """
     reference = dict(temp=TRIM_TEMP, vrail=TRIM_RAIL)
     words = trimmed(bench, **reference)
-    span = dict(first_span_uv=3200.0, resolution_uv=200.0)
-    start = offset_at(bench, words, first_span_uv=800.0, resolution_uv=200.0, **reference)
+    before = bench.runs
+    centre = code.centre_ma(256)
+
+    def offset(**conditions):
+        return trim.centre_offset_uv(bench.convert(centre, words.offset_word, words.gain_word, **conditions))
+
+    start = offset(**reference)
     moves = []
-    # The offset moves monotonically with temperature and rail, so its largest move lies at a corner of the box.
     for temp in (-40, 85):
         for rail in (3.0, 3.6):
-            found = offset_at(bench, words, **span, temp=temp, vrail=rail)
-            say(f"drift: {temp} C, {rail} V: toggle at {found:.1f} uV, trimmed {start:.1f} uV")
+            found = offset(temp=temp, vrail=rail)
+            say(f"drift: {temp} C, {rail} V: offset {found:.0f} uV, trimmed {start:.0f} uV")
             moves.append(abs(found - start))
     figure("offset_mv", max(moves) / 1e3)
-    figure("conversions", words.conversions)
-    figure("sign_runs", bench.runs - words.conversions)
+    figure("conversions", words.conversions + bench.runs - before)
 
 
 def gain(bench):
@@ -123,19 +127,26 @@ def gain(bench):
 def ripple(bench):
     """Codes under a 50 mVpp, 1 MHz ripple on AVDD against the code without it.
 
-    At 5 MS/s a 1 MHz ripple repeats its phase every five conversions, so five
-    conversions see every phase once. Both runs start from the same operating point,
-    so they are compared conversion by conversion.
+    The trim DAC couples AVDD into the summing nodes in proportion to its word, so the ripple is
+    taken at the trimmed words, near 150 and 850 mA, and at offset words +127 and -127 near 850 mA.
+    Each input lies half a code above a transition found without ripple, where the quiet code is
+    the transition's own. At 5 MS/s a 1 MHz ripple repeats its phase every five conversions, so
+    five conversions see every phase once.
     """
+    words = trimmed(bench, temp=TRIM_TEMP, vrail=TRIM_RAIL)
+    points = [(words.offset_word, words.gain_word, trim.LOW_MA), (words.offset_word, words.gain_word, trim.HIGH_MA),
+              (127, words.gain_word, trim.HIGH_MA), (-127, words.gain_word, trim.HIGH_MA)]
     spread = []
-    for near in (150.0, 850.0):
-        target = code.ideal_code(near)
-        step = step_near(bench, lambda value: bench.convert(value, 0, trim.GAIN_NOMINAL), target, near, 0.25)
+    for offset_word, gain_word, near in points:
+        def convert_at(value):
+            return bench.convert(value, offset_word, gain_word)
+
+        target = convert_at(near) + 1
+        step = trim.transition_current(convert_at, target, near + code.LSB_MA / 2, 0.25, first_span_ma=code.LSB_MA)
         current = step + code.LSB_MA / 2
-        quiet, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=5)
-        noisy, _ = bench.codes(current, 0, trim.GAIN_NOMINAL, conversions=5, ripple_mv=50.0)
-        say(f"ripple: {current:.3f} mA, quiet {quiet}, rippled {noisy}")
-        spread += [value - still for value, still in zip(noisy, quiet)]
+        rippled, _ = bench.codes(current, offset_word, gain_word, conversions=5, ripple_mv=50.0)
+        say(f"ripple: words {offset_word} and {gain_word}, {current:.3f} mA, quiet {target}, rippled {rippled}")
+        spread += [value - target for value in rippled]
     figure("code_lsb_rms", math.sqrt(np.mean(np.square(spread))))
 
 
@@ -164,17 +175,30 @@ def steady(bench):
     figure("difference_code", worst / code.DAC_LSB_MV)
 
 
+NUMERICS_MA = (103.3, 150.7, 251.1, 349.9, 451.7, 500.9, 602.3, 703.1, 849.5, 950.3)
+
+
 def numerics(bench):
-    """Sample held by the searched conversion with the production tolerances against a tight reference."""
+    """Searched conversions with the production tolerances against a tight reference.
+
+    Each pair is compared on the held sample and on the code with the residue after the eighth
+    decision, which is continuous across transitions, so an error made during the decisions shows
+    even where the two codes agree.
+    """
     tight = macro.Macro(bench.folder.parent / "reference", bench.corner, bench.seed, macro.REFERENCE)
-    worst = 0.0
-    for current in (trim.LOW_MA, code.CENTRE_MA, trim.HIGH_MA):
-        production = bench.sampled_mv(current, 0, trim.GAIN_NOMINAL)
-        reference = tight.sampled_mv(current, 0, trim.GAIN_NOMINAL)
-        say(f"numerics: {current:g} mA, production {production:.4f} mV, reference {reference:.4f} mV")
-        worst = max(worst, abs(production - reference))
-    figure("difference_uv", worst * 1e3)
-    figure("difference_code", worst / code.DAC_LSB_MV)
+    worst, moved = 0.0, 0
+    for current in [bench.parameter("current_ma")] if bench.parameter("current_ma") is not None else NUMERICS_MA:
+        production = bench.conversion(current, 0, trim.GAIN_NOMINAL)
+        reference = tight.conversion(current, 0, trim.GAIN_NOMINAL)
+        say(f"numerics: {current:g} mA, production {production.code} ({production.fine:.3f}, sample "
+            f"{production.sample_mv:.4f} mV), reference {reference.code} ({reference.fine:.3f}, sample "
+            f"{reference.sample_mv:.4f} mV)")
+        worst = max(worst, abs(production.sample_mv - reference.sample_mv) / code.DAC_LSB_MV,
+                    abs(production.fine - reference.fine))
+        moved += production.code != reference.code
+    figure("difference_code", worst)
+    figure("codes_moved", moved)
+    say(f"numerics: reference {tight.runs} runs, {tight.cpu_s:.1f} s of ngspice CPU")
 
 
 BENCHES = {"convert": convert, "transfer": transfer, "trim": trim_bench, "drift": drift, "gain": gain,

@@ -110,6 +110,42 @@ def first_decision(time, plus_msb, minus_msb, when, supply):
     raise GarbledCode(f"the split-MSB controls read {levels} after the sign decision")
 
 
+def decided_code(split_msb, second_msb, plus_bits, minus_bits, last):
+    """Code from the DAC controls after the eighth decision and the comparator's ninth.
+
+    Each argument is a logic level (0, 1 or None) read at one time: split_msb and second_msb are
+    the (plus, minus) halves of DP8/DN8 and DP6/DN6, which start high and drop on the side that
+    was higher; plus_bits and minus_bits are DP5..DP0 and DN5..DN0, which start low and rise on
+    the minus side for a one; last is the comparator output. The nine decisions, most significant
+    first, are the offset-binary code N itself.
+    """
+    if len(plus_bits) != 6 or len(minus_bits) != 6:
+        raise GarbledCode("the binary bits need six controls a side")
+    decisions = []
+    for plus, minus in (split_msb, second_msb):
+        if (plus, minus) not in ((0, 1), (1, 0)):
+            raise GarbledCode(f"a split-MSB pair reads {(plus, minus)}")
+        decisions.append(1 if plus == 0 else 0)
+    for plus, minus in zip(plus_bits, minus_bits):
+        if (plus, minus) not in ((0, 1), (1, 0)):
+            raise GarbledCode(f"a binary bit pair reads {(plus, minus)}")
+        decisions.append(minus)
+    if last not in (0, 1):
+        raise GarbledCode("the comparator output sits between the rails at the last decision")
+    decisions.append(last)
+    return int("".join(map(str, decisions)), 2)
+
+
+def fine_code(code, residue_mv):
+    """Code with the sub-code position that the top-plate residue after the eighth decision gives.
+
+    The eighth decision leaves the DAC on the threshold between codes 2m and 2m + 1, and the
+    residue is the sample's distance from it, so the result is continuous across every
+    transition: it reads 2m + 1 + residue in codes.
+    """
+    return (code - (code & 1)) + 1 + residue_mv / DAC_LSB_MV
+
+
 def sampled_difference(time, plus, minus, when):
     """plus - minus at time when, interpolated; the record must reach it."""
     time = np.asarray(time, dtype=float)

@@ -1,11 +1,14 @@
 """The whole macro in ngspice: a testbench deck around spice/kirshunt.sp, and conversions read from it."""
 
+import dataclasses
 import os
 import pathlib
 import re
 import resource
 import sys
 import time
+
+import numpy as np
 
 from . import code, ngspice, trim
 from .ngspice import ROOT, SimulationError
@@ -17,8 +20,13 @@ SAMPLE_EDGE_NS = TRACK_START_NS + 5 * CYCLE_NS          # falling edge of cycle 
 SIGN_READ_NS = SAMPLE_EDGE_NS + CYCLE_NS + 3.0          # DP8 or DN8 has fallen after the sign decision
 TOP_READ_NS = SAMPLE_EDGE_NS + 5.5                      # switches open (4.3 ns at ss_cold), comparator not yet clocked
 VALID_RISE_NS = SAMPLE_EDGE_NS + 10 * CYCLE_NS
+LAST_DECISION_NS = SAMPLE_EDGE_NS + 8.5 * CYCLE_NS      # the comparator clock rises for the ninth decision
+RESIDUE_READ_NS = LAST_DECISION_NS - 0.5                # eighth bit settled, comparator still in reset
+DECIDED_READ_NS = LAST_DECISION_NS + 5.25               # ninth decision latched, before the logic takes it
 DECK = ROOT / "benches" / "macro.sp"
-OUTPUTS = ["valid", "sign", *(f"mag{bit}" for bit in range(7, -1, -1)), "dp8", "dn8", "topp", "topn"]
+BINARY = [f"{side}{bit}" for side in ("dp", "dn") for bit in range(5, -1, -1)]
+OUTPUTS = ["valid", "sign", *(f"mag{bit}" for bit in range(7, -1, -1)), "dp8", "dn8", "topp", "topn",
+           "dp6", "dn6", *BINARY, "comp"]
 MAGNITUDE = [f"mag{bit}" for bit in range(7, -1, -1)]
 
 # Production settings, held to a tight reference by the numerics bench. xtrtol 0 leaves XSPICE's
@@ -33,6 +41,19 @@ PRODUCTION = {"xtrtol": 0, "max_step_ns": 1.0, "options": ""}
 REFERENCE = {"xtrtol": 0, "max_step_ns": 0.005, "options": "reltol=1e-4"}
 GUESS_SPAN_A = 0.05
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
+REDUCED_AMP = ROOT / "build" / "extracted" / "amp_reduced.spice"
+AMP_CELL = re.compile(r"(?ims)^\.subckt\s+amp\s.*?^\.ends\b[^\n]*")
+
+
+def amp_cell(path):
+    """The amplifier subcircuit of an extracted netlist; the whole macro never runs the amplifier's schematic."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing (make extract)")
+    found = AMP_CELL.search(path.read_text())
+    if not found:
+        raise SimulationError(f"{path} holds no amp subcircuit")
+    return found.group(0)
 
 
 def netlist_text(folder, logic="spice/logic.sp"):
@@ -76,6 +97,17 @@ def kit_cells(text):
     return "\n".join(found)
 
 
+@dataclasses.dataclass
+class Conversion:
+    code: int
+    sample_mv: float         # top-plate differential held at the sampling edge
+    residue_mv: float        # top-plate differential after the eighth decision
+
+    @property
+    def fine(self):
+        return code.fine_code(self.code, self.residue_mv)
+
+
 class Macro:
     """One corner and mismatch sample of the macro, converting inputs from an operating point.
 
@@ -85,27 +117,41 @@ class Macro:
     a seed is the same in each.
     """
 
-    def __init__(self, folder, corner="tt", seed=None, settings=None):
+    def __init__(self, folder, corner="tt", seed=None, settings=None, amp=None):
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.corner, self.seed = corner, seed
         self.runs, self.retries, self.cpu_s = 0, 0, 0.0
+        self.points, self.iterations = 0, 0
         self.settings = dict(PRODUCTION, **(settings or {}))
         given = os.environ.get("SIGNOFF_HEADER")
         if given:
             header = pathlib.Path(given).read_text()
             cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            if amp:
+                cells, found = AMP_CELL.subn(lambda _: amp_cell(amp), cells, count=1)
+                if not found:
+                    raise SimulationError("the sign-off netlist holds no amp subcircuit to replace")
         else:
             header = ngspice.header(corner, seed)
-            cells = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in
-                              ("divider", "cmamp", "amp", "gainnet", "dac", "comparator"))
+            cells = "\n".join([amp_cell(amp or REDUCED_AMP)] + [(ROOT / "spice" / f"{name}.sp").read_text() for name in
+                                                                ("divider", "cmamp", "gainnet", "dac", "comparator")])
         top = netlist_text(self.folder)
+        self.header = header
         (self.folder / "header.sp").write_text(header)
         (self.folder / "cells.sp").write_text(cells)
         (self.folder / "top.sp").write_text(kit_cells(top) + "\n" + top)
         self.vdd = float(re.findall(r"(?m)^\.param vdd=(\S+)", header)[-1])
         self.vrail = float(re.findall(r"(?m)^\.param vrail=(\S+)", header)[-1])
         self.guesses = {}          # last solution for each temperature, rail, supply and shunt current
+
+    def parameter(self, name):
+        """A parameter that the sign-off run sets for this run (its 'at' table), or None outside sign-off."""
+        given = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if given is None:
+            found = re.findall(rf"(?m)^\.param {name}=(\S+)", self.header)
+            given = found[-1] if found else None
+        return None if given is None else float(given)
 
     def inputs(self, current_ma, offset_word, gain_word, stop_ns, vrail=None, vdd=None, temp=None, ripple_mv=0.0,
                rail_step=None, sine=None):
@@ -154,7 +200,7 @@ class Macro:
         for number, way in enumerate(ways):
             (self.folder / "guess.sp").write_text(way + "\n")
             try:
-                ngspice.run(deck, self.folder, "convert")
+                log = ngspice.run(deck, self.folder, "convert")
                 break
             except SimulationError as error:
                 for part in ("run", "guess"):      # the failed run's inputs, beside its deck and log
@@ -165,6 +211,11 @@ class Macro:
                 print(f"run {self.runs}: {error}; again another way", file=sys.stderr, flush=True)
         spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
         self.cpu_s += spent
+        counts = [re.findall(rf"(?m)^Transient {name}\s*=\s*(\d+)", log) for name in ("timepoints", "iterations")]
+        if not all(counts):
+            raise SimulationError("ngspice printed no time point or iteration count")
+        self.points += int(counts[0][-1])
+        self.iterations += int(counts[1][-1])
         print(f"run {self.runs}: ishunt {current:g} A, {spent:.1f} s CPU, {time.monotonic() - started:.1f} s",
               file=sys.stderr, flush=True)
         solution = (self.folder / "solution.ic").read_text().splitlines()
@@ -225,8 +276,29 @@ class Macro:
             raise code.GarbledCode(f"{len(found)} codes came out of {conversions} conversions")
         return found, table
 
+    def conversion(self, current_ma, offset_word, gain_word, **conditions):
+        """Code, held sample and residue (mV) of one conversion, read from the DAC controls and the comparator.
+
+        The run ends before the logic takes the ninth decision, a cycle and a half before VALID.
+        """
+        self.simulate(self.inputs(current_ma, offset_word, gain_word, DECIDED_READ_NS + 0.3, **conditions))
+        table = self.table()
+        vdd = conditions.get("vdd") or self.vdd
+
+        def level(name):
+            return code.logic_level(float(np.interp(DECIDED_READ_NS * 1e-9, table["time"], table[name])), vdd)
+
+        if table["time"][-1] < DECIDED_READ_NS * 1e-9:
+            raise code.GarbledCode("the record does not reach the last decision")
+        found = code.decided_code((level("dp8"), level("dn8")), (level("dp6"), level("dn6")),
+                                  [level(f"dp{bit}") for bit in range(5, -1, -1)],
+                                  [level(f"dn{bit}") for bit in range(5, -1, -1)], level("comp"))
+        sample = code.sampled_difference(table["time"], table["topp"], table["topn"], TOP_READ_NS * 1e-9) * 1e3
+        residue = code.sampled_difference(table["time"], table["topp"], table["topn"], RESIDUE_READ_NS * 1e-9) * 1e3
+        return Conversion(found, sample, residue)
+
     def convert(self, current_ma, offset_word, gain_word, **conditions):
-        return self.codes(current_ma, offset_word, gain_word, 1, **conditions)[0][0]
+        return self.conversion(current_ma, offset_word, gain_word, **conditions).code
 
     def sign(self, current_ma, offset_word, gain_word, **conditions):
         """The first decision of a conversion alone, read from the split-MSB switching: 1 when the code is 256 or more."""

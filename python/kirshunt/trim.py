@@ -12,6 +12,7 @@ GAIN_STEP_PCT = 0.25
 GAIN_NOMINAL = 16
 REPEAT_STEPS = 4                     # a larger gain step is followed by a second search
 CONVERSIONS = 12                     # most conversions a trim may take
+WORD_SETTLE_US = 5.0                 # wait after a word change before a code is read
 
 
 class TrimError(RuntimeError):
@@ -26,6 +27,16 @@ class Trim:
     high_word: int
     gain_error_pct: float            # at the nominal gain word, positive when the slope is steep
     conversions: int
+    step_uv: float = OFFSET_STEP_UV  # offset step at the shunt, as the searches measured it
+
+    @property
+    def predicted_offset_uv(self):
+        """Sign toggle at the chosen words, from the searches alone.
+
+        Each search returned the first word past its transition, so the null lies half a word
+        below the mean of the two; the toggle sits as many steps away as the chosen word misses it.
+        """
+        return ((self.low_word + self.high_word - 1) / 2 - self.offset_word) * self.step_uv
 
 
 def offset_pins(word):
@@ -116,6 +127,9 @@ def trim(convert, limit=CONVERSIONS):
 
     A gain step pivots the transfer about the 500 mA sign toggle, so it moves the two
     transitions' words in opposite directions while the offset word moves both alike.
+    On silicon a code is read WORD_SETTLE_US or more after the words change (the trim settling
+    bench holds the trim path to it); in simulation every conversion starts from the operating
+    point at its own words, which is that settled state.
     """
     counted = Counter(convert, limit)
     gain_word = GAIN_NOMINAL
@@ -147,7 +161,7 @@ def trim(convert, limit=CONVERSIONS):
         low_estimate, high_estimate = math.ceil(low_word - 0.5 + moved), math.ceil(high_word - 0.5 - moved)
         gain_word = new_gain
     offset_word = min(max(half_up((low_word + high_word - 1) / 2), -127), 127)
-    return Trim(offset_word, gain_word, low_word, high_word, first_error_pct, counted.calls)
+    return Trim(offset_word, gain_word, low_word, high_word, first_error_pct, counted.calls, step_uv)
 
 
 def measured_step_uv(low_start, low_word, high_start, high_word):
@@ -187,8 +201,19 @@ def transition_current(convert_at, target, near_ma, resolution_ma, first_span_ma
         span *= 10
 
 
-def offset_uv(sign_at, resolution_uv=10.0, first_span_uv=300.0):
-    """Shunt voltage of the sign toggle less 50 mV, in uV (signed). sign_at(current_ma) is 1 for codes of 256 and up."""
+def offset_uv(sign_at, resolution_uv=10.0, first_span_uv=300.0, near_uv=0.0):
+    """Shunt voltage of the sign toggle less 50 mV, in uV (signed). sign_at(current_ma) is 1 for codes of 256 and up.
+
+    The bisection starts on near_uv +- first_span_uv and widens past it as transition_current does.
+    """
     per_ma = code.SHUNT_OHM * 1e3
-    found = transition_current(sign_at, 1, code.CENTRE_MA, resolution_uv / per_ma, first_span_uv / per_ma)
+    found = transition_current(sign_at, 1, code.CENTRE_MA + near_uv / per_ma, resolution_uv / per_ma,
+                               first_span_uv / per_ma)
     return (found - code.CENTRE_MA) * per_ma
+
+
+def centre_offset_uv(found_code):
+    """Offset read from one conversion at the centre of code 256: each code off is 200 uV, within +-100 uV."""
+    if not 0 <= found_code < code.CODES:
+        raise code.GarbledCode(f"{found_code} is no code")
+    return -(found_code - 256) * code.LSB_MA * code.SHUNT_OHM * 1e3
