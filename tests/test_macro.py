@@ -67,3 +67,39 @@ def test_inputs_without_every_trim_bit_fail():
     made = bench({(KEY, 0.15): state(shp=1)})
     with pytest.raises(macro.SimulationError):
         made.guess(KEY, 0.15, ".param ishunt=0.15\n.param ofs0=1\n")
+
+
+def runner(failures):
+    """A stand-in for ngspice.run that fails with the given messages, then writes a solution and a log."""
+    calls = []
+
+    def run(deck, folder, name):
+        calls.append(name)
+        if len(calls) <= len(failures):
+            raise macro.SimulationError(failures[len(calls) - 1])
+        (folder / "solution.ic").write_text(".ic v(shp) = 3.3\n")
+        return "Transient timepoints = 10\nTransient iterations = 30\n"
+    return run, calls
+
+
+def guessed_bench(tmp_path):
+    made = bench({(KEY, 0.15): state(shp=3.3)})
+    made.folder, made.runs, made.retries, made.cpu_s, made.points, made.iterations = tmp_path, 0, 0, 0.0, 0, 0
+    return made
+
+
+def test_failed_guessed_operating_point_is_found_again(tmp_path, monkeypatch):
+    run, calls = runner(["ngspice failed on convert.sp: source stepping failed; see convert.log"])
+    monkeypatch.setattr(macro.ngspice, "run", run)
+    made = guessed_bench(tmp_path)
+    made.simulate(inputs(0, 16))
+    assert len(calls) == 2 and made.retries == 1 and made.points == 10 and made.iterations == 30
+
+
+def test_stopped_transient_is_never_repeated(tmp_path, monkeypatch):
+    run, calls = runner(["ngspice failed on convert.sp: Timestep too small; see convert.log"])
+    monkeypatch.setattr(macro.ngspice, "run", run)
+    made = guessed_bench(tmp_path)
+    with pytest.raises(macro.SimulationError):
+        made.simulate(inputs(0, 16))
+    assert len(calls) == 1 and made.retries == 0

@@ -40,6 +40,7 @@ MAGNITUDE = [f"mag{bit}" for bit in range(7, -1, -1)]
 PRODUCTION = {"xtrtol": 0, "max_step_ns": 1.0, "options": ""}
 REFERENCE = {"xtrtol": 0, "max_step_ns": 0.005, "options": "reltol=1e-4"}
 GUESS_SPAN_A = 0.05
+OPERATING_POINT_FAILURE = re.compile(r"source stepping failed|gmin stepping failed|no convergence in operating point", re.I)
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
 REDUCED_AMP = ROOT / "build" / "extracted" / "amp_reduced.spice"
 AMP_CELL = re.compile(r"(?ims)^\.subckt\s+amp\s.*?^\.ends\b[^\n]*")
@@ -193,9 +194,9 @@ class Macro:
         key = "\n".join(re.findall(r"(?m)^\.(?:param vdd|param vrail|temp)\b.*$", inputs))
         current = float(re.search(r"(?m)^\.param ishunt=(\S+)", inputs).group(1))
         guess = self.guess(key, current, inputs)
-        # A guess from far-off inputs can lead Newton astray, or to a state whose transient stops
-        # on a too small timestep; then the run starts again without a guess. Every way keeps the
-        # production tolerances that the numerics bench holds to its reference.
+        # A guess can lead Newton astray, so an operating point that fails with a guess is found
+        # again without one, at the same tolerances. A transient that stops is a fault of the run
+        # and is never repeated.
         ways = ([guess] if guess else []) + [""]
         for number, way in enumerate(ways):
             (self.folder / "guess.sp").write_text(way + "\n")
@@ -205,7 +206,7 @@ class Macro:
             except SimulationError as error:
                 for part in ("run", "guess"):      # the failed run's inputs, beside its deck and log
                     (self.folder / f"{part}.failed.sp").write_text((self.folder / f"{part}.sp").read_text())
-                if number == len(ways) - 1:
+                if number == len(ways) - 1 or not OPERATING_POINT_FAILURE.search(str(error)):
                     raise
                 self.retries += 1
                 print(f"run {self.runs}: {error}; again another way", file=sys.stderr, flush=True)
