@@ -23,7 +23,14 @@ TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 LABEL = (30, 25)  # Metal3 text
 
 PITCH = 0.6       # track pitch of Metal2 in a channel and of Metal3 trunks
-SPACED = {"SUMP", "SUMN", "FOLDP", "FOLDN", "GP", "GN"}  # an empty track either side, against coupling
+SPACED = {"SUMP", "SUMN", "FOLDP", "FOLDN", "GP", "GN", "TRIM_FEEDP", "TRIM_FEEDN",
+          "TRIM_COPYP", "TRIM_COPYN", "TRIM_DIODEP", "TRIM_DIODEN", "TOFS7", "TOFS7_B",
+          "TRIM_GATE", "TR2", "TR2S"}  # an empty track either side, against coupling
+SHIELDED = {"TRIM_FEEDP", "TRIM_FEEDN", "TRIM_GATE"}  # AVDD in the empty tracks and columns either side
+FOLLOWING = {"TR1", "TR2S", "TRIM_GATE", "TRIM_CASCODE", "TRIM_BUS", "TRIM_DUMP", "TRIM_FEEDP", "TRIM_FEEDN",
+             "TRIM_COPYP", "TRIM_COPYN", *(f"TRIM_DRAIN{bit}" for bit in range(7))}  # ahead of the other nets in a channel
+QUIET = {"TRIM_DIODEP", "TRIM_DIODEN", "TRIM_CCP", "TRIM_CCN"}  # after the other nets, away from those that follow AVDD
+LOGIC = {*(f"TOFS{bit}" for bit in range(8)), *(f"TOFS{bit}_B" for bit in range(8))}  # last in a channel, away from the reference
 TRACK = 0.3
 GAP = 2.0         # between devices in a row
 PORTS = ("SUMP SUMN OUTP OUTN VCM IBIAS TOFS0 TOFS1 TOFS2 TOFS3 TOFS4 TOFS5 TOFS6 TOFS7 AVDD AVSS").split()
@@ -147,15 +154,32 @@ def pair(model, finger, length, *triples):
 LV_N, LV_P, HV_N, HV_P = "nmos", "pmos", "nmosHV", "pmosHV"
 SOURCE = {LV_N: "AVSS", HV_N: "AVSS", LV_P: "AVDD", HV_P: "AVDD"}
 
-trim = {f"TRIM_DRAIN{bit}": 2 ** bit for bit in range(7)} | {"TRIM_GATE": 40}
+trim = {f"TRIM_DRAIN{bit}": 2 ** bit for bit in range(7)} | {"TRIM_GATE": 37}
 bias = {"CTSP": 2, "CTRP": 2, "CTSN": 2, "CTRN": 2, "IBIAS": 4, "TAIL": 8,
-        "OUTP": 24, "OUTN": 24, "CASCODE_P": 1, "TR1": 1}
+        "OUTP": 24, "OUTN": 24, "CASCODE_P": 1, "TR1S": 1, "TRIM_TC": 1}
 inverters = [[pair(model, width, 0.13, (f"TOFS{a}_B", f"TOFS{a}"), SOURCE[model], (f"TOFS{b}_B", f"TOFS{b}"))
               for a, b in ((0, 1), (2, 3), (4, 5), (6, 7))] for model, width in ((LV_N, 0.3), (LV_P, 0.6))]
 switches, switch_gates = ["TRIM_BUS"], []
 for bit in range(7):
-    switches += [f"TRIM_DRAIN{bit}", "TRIM_BUS" if bit % 2 else "VCM"]
+    switches += [f"TRIM_DRAIN{bit}", "TRIM_BUS" if bit % 2 else "TRIM_DUMP"]
     switch_gates += [f"TOFS{bit}", f"TOFS{bit}_B"] if bit % 2 else [f"TOFS{bit}_B", f"TOFS{bit}"]
+
+
+# TRIM MIRRORS
+# Both mirrors sit whole in the bottom row beside the summing-node trunks, with the devices on
+# nets that follow AVDD nearest the trunks. Only the feeds and the cascode gate run up to the
+# trim block.
+cascodes = [mos(LV_P, 1, 0.5, [f"TRIM_DIODE{side}", f"TRIM_FEED{side}"], ["TRIM_CASCODE"]) for side in "PN"]
+copies = [group for side in "PN" for group in units(LV_P, 2, 2, f"TRIM_COPY{side}", "AVDD", {f"TRIM_COPY{side}": 2, f"SUM{side}": 2}, 1, 4)]
+copy_cascodes = [mos(LV_N, 1, 0.5, [f"TRIM_COPY{side}", f"TRIM_CC{side}"], ["CASCODE_N"]) for side in "PN"]
+diodes = [group for side, other in ("PN", "NP")
+          for group in units(HV_N, 4, 2, f"TRIM_DIODE{side}", "AVSS", {f"TRIM_DIODE{side}": 2, f"SUM{other}": 2, f"TRIM_CC{side}": 2}, 1, 5)]
+
+
+# The standing-current units have a row of their own above the side switches, so the feeds stay
+# out of the array rows. Their mismatch is only an offset, which the trim removes.
+keep = mos(LV_P, 1, 6, ["AVDD", "AVDD", "TRIM_FEEDP", "AVDD", "TRIM_FEEDN", "AVDD", "TRIM_FEEDN", "AVDD", "TRIM_FEEDP", "AVDD", "AVDD"],
+           ["AVDD", *["TRIM_GATE"] * 8, "AVDD"])
 
 
 def matched(model, finger, length, devices, fingers, orders=("AB", "BA")):
@@ -168,7 +192,7 @@ sources = matched(LV_P, 2, 0.5, {"A": ("GP", "CASCODE_P", "FOLDP"), "B": ("GN", 
 folds = matched(LV_P, 6.5, 0.5, {"A": ("FOLDP", "CMX", "AVDD"), "B": ("FOLDN", "CMX", "AVDD")}, 4)
 loads = matched(LV_P, 4, 0.5, {"A": ("CMX", "CMX", "AVDD"), "B": ("CMY", "CMY", "AVDD")}, 4, ["ABBA"])
 outputs = matched(LV_P, 4, 0.4, {"A": ("OUTP", "GP", "AVDD"), "B": ("OUTN", "GN", "AVDD")}, 4, ["ABBA"])
-mirrors = units(LV_N, 1, 2, "IBIAS", "AVSS", bias, 3, 14)
+mirrors = units(LV_N, 1, 2, "IBIAS", "AVSS", bias, 2, 20)
 branches = [[mos(LV_N, 1, 2, [a, a, "AVSS", b, b], [a, "IBIAS", "IBIAS", b])] for a, b in (("BRANCHP", "BRANCHN"), ("BRANCHN", "BRANCHP"))]
 sense = [mos(LV_N, 1, 1, ["CTSP", "CMX", "CTSP"], ["SENSEP", "SENSEP"]),
          mos(LV_N, 1, 1, ["CTRP", "CMY", "CTRP"], ["VCM", "VCM"]),
@@ -178,23 +202,27 @@ sense = [mos(LV_N, 1, 1, ["CTSP", "CMX", "CTSP"], ["SENSEP", "SENSEP"]),
          mos(LV_N, 0.5, 10, ["CTSN", "CTRN"], ["AVDD"])]
 
 # ROWS
-# Bottom to top. The first stage and its compensation sit in four adjacent rows, so its trunks
-# stay short, and the trim array, which only feeds the mirrors, is last. Matched rows come in
-# swapped pairs, which makes each pair a cross-quad, and they start next to the trunks.
+# Bottom to top. The trim mirrors take the bottom row, under the input pair. The first stage
+# and its compensation sit in the four rows above, so its trunks stay short, and the trim array,
+# which only feeds the mirrors, is last. Matched rows come in swapped pairs, which makes each
+# pair a cross-quad, and they start next to the trunks.
 rows = [
-    [pair(LV_N, 0.5, 0.13, ("SUMP", "TOFS7_B"), "TRIM_SINK", ("SUMN", "TOFS7")),
-     pair(LV_P, 0.5, 0.13, ("SUMP", "TOFS7_B"), "TRIM_SOURCE", ("SUMN", "TOFS7")),
-     *sense, mos(LV_N, 0.3, 0.13, ["CASCODE_N", "AVSS"], ["CASCODE_N"]), mirrors[2]],
+    [*cascodes, *copies, *copy_cascodes, *diodes, mos(LV_N, 0.3, 0.13, ["CASCODE_N", "AVSS"], ["CASCODE_N"])],
     inputs[0] + sinks[0] + branches[0] + [mirrors[0]],
     inputs[1] + sinks[1] + branches[1] + [mirrors[1]],
-    sources[0] + folds[0] + loads[0],
+    sources[0] + folds[0] + loads[0] + sense,
     sources[1] + folds[1] + outputs[0] + [rsil("OUTP", "SENSEP", 1, 2), rsil("GP", "ZP", 16.5, 20), cmim("ZP", "OUTP"),
                                           cmim("ZN", "OUTN"), rsil("GN", "ZN", 16.5, 20), rsil("OUTN", "SENSEN", 1, 2)],
     [pair(LV_P, 0.75, 1.2, ("CASCODE_P", "CASCODE_P"), "AVDD", ("CASCODE_N", "CASCODE_P")),
-     *units(HV_P, 2, 2, "TRIM_COPY", "AVDD", {"TRIM_COPY": 2, "TRIM_SOURCE": 2}, 1, 4),
-     *units(LV_P, 1, 4, "TR1", "AVDD", {"TR1": 11, "TR2": 1}, 1, 7), *inverters[1], *inverters[0]],
-    [*units(HV_N, 4, 2, "TRIM_BUS", "AVSS", {"TRIM_BUS": 2, "TRIM_SINK": 2, "TRIM_COPY": 2}, 1, 5),
-     *units(HV_N, 1, 4, "TR2", "AVSS", {"TR2": 10, "TRIM_GATE": 4}, 1, 9), mos(LV_P, 0.3, 0.13, switches, switch_gates)],
+     mos(LV_P, 0.75, 1.2, ["TRIM_CASCODE", "AVDD"], ["TRIM_CASCODE"]),
+     *units(LV_P, 1, 4, "TR1", "AVDD", {"TR1": 10, "TR2S": 1}, 1, 7), mos(LV_P, 1, 0.5, ["TR2", "TR2S"], ["CASCODE_P"])],
+    [mos(LV_N, 4, 0.5, ["TR1", "TR1S", "TR1"], ["CASCODE_N", "CASCODE_N"]),
+     mos(LV_N, 4, 0.5, ["TRIM_CASCODE", "TRIM_TC", "TRIM_CASCODE"], ["CASCODE_N", "CASCODE_N"]),
+     mos(LV_N, 1, 0.5, ["TRIM_GATE", "TR3"], ["CASCODE_N"]), *units(HV_N, 1, 4, "TR2", "AVSS", {"TR2": 10, "TR3": 4}, 1, 9)],
+    [pair(LV_P, 0.3, 0.13, ("TRIM_FEEDP", "TOFS7_B"), "TRIM_BUS", ("TRIM_FEEDN", "TOFS7")),
+     mos(LV_P, 0.3, 0.13, switches, switch_gates), *inverters[1], mos(LV_P, 1, 0.5, ["AVSS", "TRIM_DUMP"], ["TRIM_CASCODE"]),
+     *inverters[0]],
+    [keep],
     *[[group] for group in units(LV_P, 1, 6, "TRIM_GATE", "AVDD", trim, 9, 11)],
 ]
 
@@ -243,6 +271,7 @@ def side(net):
 library = gdstk.Library("amp", unit=1e-6, precision=1e-9)
 top = library.new_cell("amp")
 placed = []    # (kit cell, x, y)
+covered = []   # (bottom, top, left) of the NWell of every row of PMOS only
 channels = []  # (y of the first track, nets, terminals)
 base = 0.0
 for row in rows:
@@ -250,8 +279,9 @@ for row in rows:
     wells = [group.get("model") in (LV_P, HV_P) for group in row]
     pins = [pin for *_, terminals, _ in shapes for pin in terminals]
     rails = [rail for rail, used in (("AVSS", not all(wells)), ("AVDD", any(wells))) if used]
-    lower = rails + sorted({pin[2] for pin in pins if pin[3] != "gate"} - set(rails), key=lambda net: (side(net), net))
-    upper = sorted({pin[2] for pin in pins if pin[3] == "gate"}, key=lambda net: (side(net), net))
+    order = lambda net: (net in LOGIC, (net not in FOLLOWING) + (net in QUIET), side(net), net)
+    lower = rails + sorted({pin[2] for pin in pins if pin[3] != "gate"} - set(rails), key=order)
+    upper = sorted({pin[2] for pin in pins if pin[3] == "gate"}, key=order)
     first = base + 1.8
     line = first + tracks(lower)[1] + 0.9
     down, up, spans = [], [], []
@@ -266,17 +296,21 @@ for row in rows:
         x += frame.width() + GAP
     ceiling = roof + (1.45 if upper else 0.9)
     channels += [(first, lower, down), (ceiling, upper, up)]
+    following = ceiling + tracks(upper)[1] + 0.9
 
     # Each run of devices of one kind has a tie strip below its channel. The NWell of each PMOS
-    # device meets the next one halfway across the gap.
+    # device meets the next one halfway across the gap. In a row of PMOS only it also covers the
+    # gate channel, which keeps TRIM_GATE off the substrate in the array.
     for well, run in itertools.groupby(zip(wells, spans), key=lambda item: item[0]):
         run = [span for _, span in run]
         start, end = run[0][0] - 1.0, run[-1][1]
         placed.append((pcell("ntap1" if well else "ptap1", w=f"{end - start:.2f}u", l="1u")[0], start, base))
         down.append((start + 0.4, base + 0.5, "AVDD" if well else "AVSS", "tap", 0))
         for left, right, high in run if well else ():
-            box(top, NWELL, left - 1.3, base - 0.3, right + GAP / 2 - 0.3, high + 0.7)
-    base = ceiling + tracks(upper)[1] + 0.9
+            box(top, NWELL, left - 1.3, base - 0.3, right + GAP / 2 - 0.3, following - 0.3 if all(wells) else high + 0.7)
+    if all(wells):
+        covered.append((base - 0.3, following - 0.3, spans[0][0] - 1.3))
+    base = following
 
 # KIT CELLS INTO GDSTK
 with tempfile.TemporaryDirectory() as folder:
@@ -316,6 +350,19 @@ for net in trunked:
     trunk_x[net] = -1.5 - column * PITCH
 stops = {net: [] for net in trunked}
 
+# The NWell of the PMOS rows reaches left under the trunks too, so the array nets that follow AVDD
+# see the well rather than the substrate.
+for bottom, upper_edge, left in covered:
+    box(top, NWELL, min(trunk_x.values()) - 1.0, bottom, left + 1.0, upper_edge)
+
+# A shielded trunk keeps both neighbouring columns clear, and these carry AVDD on Metal3. Every
+# AVDD track that passes their height reaches over to them.
+shields = [(trunk_x[net] + offset, min(heights[net]) - PITCH - 0.25, max(heights[net]) + PITCH + 0.25)
+           for net in sorted(SHIELDED & set(trunk_x)) for offset in (-PITCH, PITCH)]
+for x, low, high in shields:
+    box(top, METAL[3], x - TRACK / 2, low, x + TRACK / 2, high)
+    box(top, METAL[1], x - PITCH - TRACK / 2, low, x + PITCH + TRACK / 2, high)  # under the trunk, against the substrate
+
 
 def stack(x, y, levels):
     for level in levels:
@@ -333,7 +380,19 @@ for first, nets, pins in channels:
             xs.append(trunk_x[net])
             square(top, VIA[2], trunk_x[net], y, 0.19)
             stops[net].append(y)
+        for x, low, high in shields if net == "AVDD" else ():
+            if low < y < high:
+                xs.append(x)
+                square(top, VIA[2], x, y, 0.19)
+                square(top, VIA[1], x, y, 0.19)
         box(top, METAL[2], min(xs) - 0.25, y - TRACK / 2, max(xs) + 0.25, y + TRACK / 2)
+        for offset in (-PITCH, PITCH) if net in SHIELDED else ():
+            ends = xs + [trunk_x["AVDD"]] + ([trunk_x[net] - PITCH, trunk_x[net] + PITCH] if net in trunk_x else [])
+            box(top, METAL[2], min(ends) - 0.25, y + offset - TRACK / 2, max(xs) + 0.25, y + offset + TRACK / 2)
+            for x in ends[len(xs):]:
+                square(top, VIA[2], x, y + offset, 0.19)
+            for x in ends[len(xs) + 1:]:
+                square(top, VIA[1], x, y + offset, 0.19)
         for x, start, _, kind, length in mine:
             if kind == "m5":
                 box(top, METAL[5], x - 0.5, y - 0.3, x + 0.5, start + 0.3)

@@ -73,20 +73,22 @@ xm_cmy CMY CMY AVDD AVDD sg13_lv_pmos w=32u l=0.5u ng=8
 
 * TRIM REFERENCE
 * 2.5 nA = 10 uA x 1/4 x 1/10 x 1/10 x 1/10: one bias unit (2.5 uA) into a ten-unit PMOS diode,
-* one PMOS unit into a ten-unit NMOS diode, and four NMOS units (100 nA) into a forty-unit
-* diode of array units. A step therefore scales with IBIAS.
-* The first diode has eleven units because xm_tr1 runs more VDS than the bias diode, which adds
-* about 9 % through DIBL.
-xm_tr1 TR1 IBIAS AVSS AVSS sg13_lv_nmos w=1u l=2u $ 2.5 uA, 2.7 uA with DIBL
-xm_tr1_d TR1 TR1 AVDD AVDD sg13_lv_pmos w=1u l=4u m=11 $ 250 nA a unit, 4 um2 units for a step spread near 7 %
-xm_tr2 TR2 TR1 AVDD AVDD sg13_lv_pmos w=1u l=4u
+* one PMOS unit into a ten-unit NMOS diode, and four NMOS units (100 nA) into a diode of 37
+* array units. A step therefore scales with IBIAS.
+* xm_tr1, xm_tr2 and xm_tr3 are cascoded, because their drains otherwise follow AVDD and DIBL
+* moves word 127 by about 3 uV per mV of AVDD at the shunt. Without DIBL the stack gives about 7 %
+* less than 100 nA, so the last diode has 37 units rather than 40.
+xm_tr1 TR1S IBIAS AVSS AVSS sg13_lv_nmos w=1u l=2u $ 2.5 uA
+xm_tr1_d TR1 TR1 AVDD AVDD sg13_lv_pmos w=1u l=4u m=10 $ 250 nA a unit, 4 um2 units for a step spread near 7 %
+xm_tr2 TR2S TR1 AVDD AVDD sg13_lv_pmos w=1u l=4u
 xm_tr2_d TR2 TR2 AVSS AVSS sg13_hv_nmos w=1u l=4u m=10 $ 25 nA a unit
-xm_tr3 TRIM_GATE TR2 AVSS AVSS sg13_hv_nmos w=1u l=4u m=4 $ 100 nA
-xm_tr3_d TRIM_GATE TRIM_GATE AVDD AVDD sg13_lv_pmos w=1u l=6u m=40 $ forty units, so the 5 pF array gate settles in microseconds
+xm_tr3 TR3 TR2 AVSS AVSS sg13_hv_nmos w=1u l=4u m=4 $ 100 nA
+xm_tr3_d TRIM_GATE TRIM_GATE AVDD AVDD sg13_lv_pmos w=1u l=6u m=37 $ the 5 pF array gate settles in microseconds
 
 * TRIM ARRAY
-* Each bit steers its sources to the bus or, when low, to VCM. The off pass device then sees
-* almost no VDS and a positive VGS, so it leaks nothing into the bus.
+* Each bit steers its sources to the bus or, when low, to the dump. Both are held near the same
+* voltage by the trim cascodes, so the off pass device sees almost no VDS and a positive VGS and
+* leaks nothing into the bus.
 xinv0 TOFS0 TOFS0_B AVDD AVSS amp_inv
 xinv1 TOFS1 TOFS1_B AVDD AVSS amp_inv
 xinv2 TOFS2 TOFS2_B AVDD AVSS amp_inv
@@ -108,31 +110,55 @@ xm_pass3 TRIM_BUS TOFS3_B TRIM_DRAIN3 AVDD sg13_lv_pmos w=0.3u l=0.13u
 xm_pass4 TRIM_BUS TOFS4_B TRIM_DRAIN4 AVDD sg13_lv_pmos w=0.3u l=0.13u
 xm_pass5 TRIM_BUS TOFS5_B TRIM_DRAIN5 AVDD sg13_lv_pmos w=0.3u l=0.13u
 xm_pass6 TRIM_BUS TOFS6_B TRIM_DRAIN6 AVDD sg13_lv_pmos w=0.3u l=0.13u
-xm_dump0 VCM TOFS0 TRIM_DRAIN0 AVDD sg13_lv_pmos w=0.3u l=0.13u
-xm_dump1 VCM TOFS1 TRIM_DRAIN1 AVDD sg13_lv_pmos w=0.3u l=0.13u
-xm_dump2 VCM TOFS2 TRIM_DRAIN2 AVDD sg13_lv_pmos w=0.3u l=0.13u
-xm_dump3 VCM TOFS3 TRIM_DRAIN3 AVDD sg13_lv_pmos w=0.3u l=0.13u
-xm_dump4 VCM TOFS4 TRIM_DRAIN4 AVDD sg13_lv_pmos w=0.3u l=0.13u
-xm_dump5 VCM TOFS5 TRIM_DRAIN5 AVDD sg13_lv_pmos w=0.3u l=0.13u
-xm_dump6 VCM TOFS6 TRIM_DRAIN6 AVDD sg13_lv_pmos w=0.3u l=0.13u
+xm_dump0 TRIM_DUMP TOFS0 TRIM_DRAIN0 AVDD sg13_lv_pmos w=0.3u l=0.13u
+xm_dump1 TRIM_DUMP TOFS1 TRIM_DRAIN1 AVDD sg13_lv_pmos w=0.3u l=0.13u
+xm_dump2 TRIM_DUMP TOFS2 TRIM_DRAIN2 AVDD sg13_lv_pmos w=0.3u l=0.13u
+xm_dump3 TRIM_DUMP TOFS3 TRIM_DRAIN3 AVDD sg13_lv_pmos w=0.3u l=0.13u
+xm_dump4 TRIM_DUMP TOFS4 TRIM_DRAIN4 AVDD sg13_lv_pmos w=0.3u l=0.13u
+xm_dump5 TRIM_DUMP TOFS5 TRIM_DRAIN5 AVDD sg13_lv_pmos w=0.3u l=0.13u
+xm_dump6 TRIM_DUMP TOFS6 TRIM_DRAIN6 AVDD sg13_lv_pmos w=0.3u l=0.13u
 
-* TRIM MIRROR
-* One array feeds both the source and the sink, so a mirror error scales the step and never
-* touches monotonicity. Both mirrors are hv, because near zero current an lv NMOS leaks nanoamps
-* and an lv PMOS 0.3 nA at ff and 85 C.
-xm_mir_diode TRIM_BUS TRIM_BUS AVSS AVSS sg13_hv_nmos w=8u l=2u $ up to 0.32 uA
-xm_mir_sink TRIM_SINK TRIM_BUS AVSS AVSS sg13_hv_nmos w=8u l=2u
-xm_mir_copy TRIM_COPY TRIM_BUS AVSS AVSS sg13_hv_nmos w=8u l=2u
-xm_mir_pdiode TRIM_COPY TRIM_COPY AVDD AVDD sg13_hv_pmos w=4u l=2u
-xm_mir_source TRIM_SOURCE TRIM_COPY AVDD AVDD sg13_hv_pmos w=4u l=2u
+* TRIM CASCODES
+* The bus and the dump are held a PMOS VSG below an AVDD-referenced gate, so every AVDD-well
+* junction of the units, pass devices and side devices moves with AVDD and injects nothing. Only
+* the cascode drains, one small junction on each hv diode and alike on both, face AVSS.
+* The reference cascodes stand here so the array keeps its mismatch draws.
+xm_tr1_cas TR1 CASCODE_N TR1S AVSS sg13_lv_nmos w=8u l=0.5u $ branch-sink density
+xm_tr2_cas TR2 CASCODE_P TR2S AVDD sg13_lv_pmos w=1u l=0.5u
+xm_tr3_cas TRIM_GATE CASCODE_N TR3 AVSS sg13_lv_nmos w=1u l=0.5u $ keeps the AVDD swing of the array gate off xm_tr3
+xm_tc_sink TRIM_TC IBIAS AVSS AVSS sg13_lv_nmos w=1u l=2u $ 2.5 uA, so the gate follows AVDD well past 1 MHz
+xm_tc_cas TRIM_CASCODE CASCODE_N TRIM_TC AVSS sg13_lv_nmos w=8u l=0.5u $ branch-sink density, so xm_tc_sink keeps their headroom
+xm_tc_diode TRIM_CASCODE TRIM_CASCODE AVDD AVDD sg13_lv_pmos w=0.75u l=1.2u
 
 * TRIM SIDE
-* TOFS7 high sources into SUMP and sinks from SUMN.
+* TOFS7 high steers the array into the plus mirror, which sources into SUMP and sinks from SUMN.
 xinv7 TOFS7 TOFS7_B AVDD AVSS amp_inv
-xm_side_sp SUMP TOFS7_B TRIM_SOURCE AVDD sg13_lv_pmos w=0.5u l=0.13u $ at most 0.4 uA, so small
-xm_side_sn SUMN TOFS7 TRIM_SOURCE AVDD sg13_lv_pmos w=0.5u l=0.13u
-xm_side_kn SUMN TOFS7 TRIM_SINK AVSS sg13_lv_nmos w=0.5u l=0.13u
-xm_side_kp SUMP TOFS7_B TRIM_SINK AVSS sg13_lv_nmos w=0.5u l=0.13u
+xm_side_p TRIM_FEEDP TOFS7_B TRIM_BUS AVDD sg13_lv_pmos w=0.3u l=0.13u
+xm_side_n TRIM_FEEDN TOFS7 TRIM_BUS AVDD sg13_lv_pmos w=0.3u l=0.13u
+
+* TRIM MIRRORS
+* Each mirror carries a standing current from its own array units, so no gate starts from zero
+* current. The two standing currents meet with opposite signs in the summing nodes, and their
+* mismatch is a constant offset that does not change with the side bit.
+xm_keep_p TRIM_FEEDP TRIM_GATE AVDD AVDD sg13_lv_pmos w=1u l=6u m=4 $ 10 nA, four steps
+xm_keep_n TRIM_FEEDN TRIM_GATE AVDD AVDD sg13_lv_pmos w=1u l=6u m=4
+xm_cas_p TRIM_DIODEP TRIM_CASCODE TRIM_FEEDP AVDD sg13_lv_pmos w=1u l=0.5u $ narrow for a small drain junction
+xm_cas_n TRIM_DIODEN TRIM_CASCODE TRIM_FEEDN AVDD sg13_lv_pmos w=1u l=0.5u
+xm_cas_dump AVSS TRIM_CASCODE TRIM_DUMP AVDD sg13_lv_pmos w=1u l=0.5u $ unselected units also stay on an AVDD-referenced node
+
+xm_mir_diode_p TRIM_DIODEP TRIM_DIODEP AVSS AVSS sg13_hv_nmos w=8u l=2u
+xm_mir_sink_p SUMN TRIM_DIODEP AVSS AVSS sg13_hv_nmos w=8u l=2u
+xm_mir_copy_p TRIM_CCP TRIM_DIODEP AVSS AVSS sg13_hv_nmos w=8u l=2u
+xm_ccas_p TRIM_COPYP CASCODE_N TRIM_CCP AVSS sg13_lv_nmos w=1u l=0.5u $ small drain on the AVDD-referenced copy diode
+xm_mir_pdiode_p TRIM_COPYP TRIM_COPYP AVDD AVDD sg13_lv_pmos w=4u l=2u $ lv for headroom under xm_ccas_p, safe since it never runs below 10 nA
+xm_mir_source_p SUMP TRIM_COPYP AVDD AVDD sg13_lv_pmos w=4u l=2u
+
+xm_mir_diode_n TRIM_DIODEN TRIM_DIODEN AVSS AVSS sg13_hv_nmos w=8u l=2u
+xm_mir_sink_n SUMP TRIM_DIODEN AVSS AVSS sg13_hv_nmos w=8u l=2u
+xm_mir_copy_n TRIM_CCN TRIM_DIODEN AVSS AVSS sg13_hv_nmos w=8u l=2u
+xm_ccas_n TRIM_COPYN CASCODE_N TRIM_CCN AVSS sg13_lv_nmos w=1u l=0.5u
+xm_mir_pdiode_n TRIM_COPYN TRIM_COPYN AVDD AVDD sg13_lv_pmos w=4u l=2u
+xm_mir_source_n SUMN TRIM_COPYN AVDD AVDD sg13_lv_pmos w=4u l=2u
 
 * WIRE LOADS
 xw_gp GP AVSS cparasitic c=5f
@@ -144,7 +170,28 @@ xw_outp OUTP AVSS cparasitic c=10f
 xw_outn OUTN AVSS cparasitic c=10f
 xw_sump SUMP AVSS cparasitic c=5f
 xw_sumn SUMN AVSS cparasitic c=5f
-xw_trim_source TRIM_SOURCE AVSS cparasitic c=5f
-xw_trim_sink TRIM_SINK AVSS cparasitic c=5f
+xw_trim_diodep TRIM_DIODEP AVSS cparasitic c=27f
+xw_trim_dioden TRIM_DIODEN AVSS cparasitic c=30f
+xw_trim_diodep_avdd TRIM_DIODEP AVDD cparasitic c=3.8f $ to the nets that follow AVDD, which inject here with the supplies swapped
+xw_trim_dioden_avdd TRIM_DIODEN AVDD cparasitic c=4.2f
+* The trim nets below follow AVDD, so only their capacitance to other nets injects ripple. Each
+* carries its capacitance, extracted from layout/amp.py, to every net that does not follow AVDD.
+xw_tr1 TR1 AVSS cparasitic c=6.6f
+xw_tr2s TR2S AVSS cparasitic c=2.5f
+xw_trim_gate TRIM_GATE AVSS cparasitic c=5.2f
+xw_trim_cascode TRIM_CASCODE AVSS cparasitic c=57f
+xw_trim_bus TRIM_BUS AVSS cparasitic c=0.7f
+xw_trim_dump TRIM_DUMP AVSS cparasitic c=2f
+xw_trim_feedp TRIM_FEEDP AVSS cparasitic c=2.5f
+xw_trim_feedn TRIM_FEEDN AVSS cparasitic c=0.9f
+xw_trim_copyp TRIM_COPYP AVSS cparasitic c=5.7f
+xw_trim_copyn TRIM_COPYN AVSS cparasitic c=7.7f
+xw_trim_drain0 TRIM_DRAIN0 AVSS cparasitic c=0.9f
+xw_trim_drain1 TRIM_DRAIN1 AVSS cparasitic c=0.4f
+xw_trim_drain2 TRIM_DRAIN2 AVSS cparasitic c=0.4f
+xw_trim_drain3 TRIM_DRAIN3 AVSS cparasitic c=0.5f
+xw_trim_drain4 TRIM_DRAIN4 AVSS cparasitic c=0.5f
+xw_trim_drain5 TRIM_DRAIN5 AVSS cparasitic c=0.5f
+xw_trim_drain6 TRIM_DRAIN6 AVSS cparasitic c=0.5f
 
 .ends amp
