@@ -18,7 +18,7 @@ build/logic_gates.sp: rtl/kirshunt_sar.sv scripts/gen_logic_gates.py
 
 # AMPLIFIER LAYOUT
 # The layout's schematic is the amplifier without the wire-load estimates that the macro's
-# schematic runs carry.
+# schematic runs carry, which stand last in the subcircuit.
 layout: build/layout/amp.gds build/spice/amp_core.sp
 
 build/layout/amp.gds: layout/amp.py
@@ -26,7 +26,7 @@ build/layout/amp.gds: layout/amp.py
 
 build/spice/amp_core.sp: spice/amp.sp
 	mkdir -p build/spice
-	sed '/^\* WIRE LOADS/,/^$$/d' spice/amp.sp > $@
+	sed '/^\* WIRE LOADS/,/^\.ends/{/^\.ends/!d}' spice/amp.sp > $@
 
 # AMPLIFIER EXTRACTION
 # The whole-macro runs simulate the extracted amplifier with its parallel fingers merged.
