@@ -2,6 +2,11 @@
 * Both switches are NMOS, since VREF is only 0.4 V. They may overlap for a few tens of
 * picoseconds at an edge, which the VREF decoupling absorbs; a non-overlap NOR pair cost
 * eight devices a bit and half of the converter's simulation time.
+* The switches are four (VREF) and two (AVSS) times wider than settling needs, because each
+* comparator evaluation pulls both top plates down and the bottom plates must hold through it. At
+* the settling size the VREF switch, whose gate drive comes from AVDD through the logic buffers,
+* let the differential part of that kick follow the bit pattern and AVDD, and 50 mVpp of AVDD
+* ripple moved code transitions by up to 0.5 LSB at ss_cold.
 .subckt dac_bit D BOT VREF AVDD AVSS wref=1u wgnd=1u
 xm_inv_n DB D AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ drives only the AVSS switch
 xm_inv_p DB D AVDD AVDD sg13_lv_pmos w=1u l=0.13u $ about equal rise and fall
@@ -63,15 +68,15 @@ xc_p1 TOPP BP1 cap_cmim w=6.0773u l=1.0427u $ 2 units
 xc_p0 TOPP BP0 cap_cmim w=1.78u l=1.78u $ 1 unit
 xc_p_dummy TOPP AVSS cap_cmim w=1.78u l=1.78u $ dummy unit, bottom on AVSS
 xc_p_wire TOPP AVSS cparasitic c=20f $ top-plate wiring across the array
-xbit_p8 DP8 BP8 VREF AVDD AVSS dac_bit wref=4.0u wgnd=2.0u
-xbit_p7 DP7 BP7 VREF AVDD AVSS dac_bit wref=4.0u wgnd=2.0u
-xbit_p6 DP6 BP6 VREF AVDD AVSS dac_bit wref=4.0u wgnd=2.0u
-xbit_p5 DP5 BP5 VREF AVDD AVSS dac_bit wref=2.0u wgnd=1.0u
-xbit_p4 DP4 BP4 VREF AVDD AVSS dac_bit wref=1.0u wgnd=0.5u
-xbit_p3 DP3 BP3 VREF AVDD AVSS dac_bit wref=0.5u wgnd=0.3u
-xbit_p2 DP2 BP2 VREF AVDD AVSS dac_bit wref=0.3u wgnd=0.3u
-xbit_p1 DP1 BP1 VREF AVDD AVSS dac_bit wref=0.3u wgnd=0.3u
-xbit_p0 DP0 BP0 VREF AVDD AVSS dac_bit wref=0.3u wgnd=0.3u
+xbit_p8 DP8 BP8 VREF AVDD AVSS dac_bit wref=16u wgnd=4u
+xbit_p7 DP7 BP7 VREF AVDD AVSS dac_bit wref=16u wgnd=4u
+xbit_p6 DP6 BP6 VREF AVDD AVSS dac_bit wref=16u wgnd=4u
+xbit_p5 DP5 BP5 VREF AVDD AVSS dac_bit wref=8u wgnd=2u
+xbit_p4 DP4 BP4 VREF AVDD AVSS dac_bit wref=4u wgnd=1u
+xbit_p3 DP3 BP3 VREF AVDD AVSS dac_bit wref=2u wgnd=0.6u
+xbit_p2 DP2 BP2 VREF AVDD AVSS dac_bit wref=1.2u wgnd=0.6u
+xbit_p1 DP1 BP1 VREF AVDD AVSS dac_bit wref=1.2u wgnd=0.6u
+xbit_p0 DP0 BP0 VREF AVDD AVSS dac_bit wref=1.2u wgnd=0.6u
 
 * TOPN ARRAY
 xc_n8 TOPN BN8 cap_cmim w=226.946u l=0.893504u $ 64 units
@@ -85,17 +90,17 @@ xc_n1 TOPN BN1 cap_cmim w=6.0773u l=1.0427u $ 2 units
 xc_n0 TOPN BN0 cap_cmim w=1.78u l=1.78u $ 1 unit
 xc_n_dummy TOPN AVSS cap_cmim w=1.78u l=1.78u $ dummy unit, bottom on AVSS
 xc_n_wire TOPN AVSS cparasitic c=20f $ top-plate wiring across the array
-xbit_n8 DN8 BN8 VREF AVDD AVSS dac_bit wref=4.0u wgnd=2.0u
-xbit_n7 DN7 BN7 VREF AVDD AVSS dac_bit wref=4.0u wgnd=2.0u
-xbit_n6 DN6 BN6 VREF AVDD AVSS dac_bit wref=4.0u wgnd=2.0u
-xbit_n5 DN5 BN5 VREF AVDD AVSS dac_bit wref=2.0u wgnd=1.0u
-xbit_n4 DN4 BN4 VREF AVDD AVSS dac_bit wref=1.0u wgnd=0.5u
-xbit_n3 DN3 BN3 VREF AVDD AVSS dac_bit wref=0.5u wgnd=0.3u
-xbit_n2 DN2 BN2 VREF AVDD AVSS dac_bit wref=0.3u wgnd=0.3u
-xbit_n1 DN1 BN1 VREF AVDD AVSS dac_bit wref=0.3u wgnd=0.3u
-xbit_n0 DN0 BN0 VREF AVDD AVSS dac_bit wref=0.3u wgnd=0.3u
+xbit_n8 DN8 BN8 VREF AVDD AVSS dac_bit wref=16u wgnd=4u
+xbit_n7 DN7 BN7 VREF AVDD AVSS dac_bit wref=16u wgnd=4u
+xbit_n6 DN6 BN6 VREF AVDD AVSS dac_bit wref=16u wgnd=4u
+xbit_n5 DN5 BN5 VREF AVDD AVSS dac_bit wref=8u wgnd=2u
+xbit_n4 DN4 BN4 VREF AVDD AVSS dac_bit wref=4u wgnd=1u
+xbit_n3 DN3 BN3 VREF AVDD AVSS dac_bit wref=2u wgnd=0.6u
+xbit_n2 DN2 BN2 VREF AVDD AVSS dac_bit wref=1.2u wgnd=0.6u
+xbit_n1 DN1 BN1 VREF AVDD AVSS dac_bit wref=1.2u wgnd=0.6u
+xbit_n0 DN0 BN0 VREF AVDD AVSS dac_bit wref=1.2u wgnd=0.6u
 
 * VREF DECOUPLING
-xc_vref VREF AVSS cap_cmim w=25.8u l=25.8u m=10 $ 10 pF, holds the MSB kick to 3 mV with 50 Ohm outside
+xc_vref VREF AVSS cap_cmim w=25.8u l=25.8u m=10 $ 10 pF, holds the MSB kick to about 7 mV with 50 Ohm outside
 
 .ends dac
