@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. They worked cases by hand. A second review of the plan added cases C1 to C3. A review of the first transistor-level cut added R11 to R22, each with a failing case measured on that cut. Each line gives the failing case, its severity, what the design does about it, and the run or test that covers it. Benches are named as in the sign-off configuration, and their figures are in the README.
+The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. They worked cases by hand. A second review of the plan added cases C1 to C3. A review of the first transistor-level cut added R11 to R22, each with a failing case measured on that cut, and a review of the corners landing with the drawn amplifier added R23 to R29. The trim path change that answers R23 and R26 was itself reviewed before it was built, by a reviewer who read only the specification, the plan and the proposal; its findings are listed as T1 to T6. Each line gives the failing case, its severity, what the design does about it, and the run or test that covers it. Benches are named as in the sign-off configuration, and their figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +100,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R15
      - CI took 100 minutes and cut the trim and drift runs by time.
      - blocks the CI check
-     - No run is cut by time. Trims take at most 12 conversions (a bound by count), the offset figure 5 sign runs, each drift point 6. Runs start from the nearest earlier run's state just after its operating point, and a run that fails is repeated once without that guess, at the same tolerances. Whole-macro runs keep XSPICE's own truncation tolerance: an override of 7 cost about 40 % less CPU but stopped about 8 % of conversions on a too small timestep.
-     - ``make benchmark``; each search bench prints its run counts; CI time in the README
+     - No run is cut by time. Trims take at most 12 conversions (a bound by count), 6 in the typical case, and the offset figure 3 sign runs from the transition that the trim's own searches predict. Each drift point is one conversion at a code centre. Runs start from the nearest earlier run's state just after its operating point, and only an operating point that fails with that guess is found again without it, at the same tolerances. Whole-macro runs keep XSPICE's own truncation tolerance (see R27).
+     - ``make benchmark``; each search bench prints its run counts; CI time and CPU by bench in the README
    * - R16
      - The track bench held the comparator clock at 0 V and drove SAMPLE from a PWL.
      - hidden
@@ -125,8 +125,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R20
      - A drift bisection whose decisions all go one way read as the end of its span.
      - false results
-     - A bisection checks the end when every decision went one way and widens its span tenfold if the step lies beyond. The trimmed point is bisected over +-0.8 mV in three sign runs and each corner of the temperature and rail box over +-3.2 mV in five, to 200 uV.
-     - ``tests/test_trim.py`` (transitions outside the first span in both directions); row ``offset_drift``
+     - A bisection checks the end when every decision went one way and widens its span tenfold if the step lies beyond. The drift bench no longer bisects: each point is one conversion at the centre of code 256, which reads the offset within +-100 uV, so no span can be missed.
+     - ``tests/test_trim.py`` (transitions outside the first span in both directions, a wrong prediction, the code-centre reading); row ``offset_drift``
    * - R21
      - With SAMPLE high through reset the bootstrap capacitors never charged, and the first code after power-up was wrong at ss_cold.
      - blocks the CI check
@@ -135,5 +135,70 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R22
      - Whole-macro codes moved by up to two with simulator tolerances and with the path to the operating point.
      - false results
-     - The top plates start on the amplifier outputs, not wherever the operating point leaves them. The production settings (default reltol, XSPICE's own truncation tolerance, 1 ns largest step) are held to a tight reference (5 ps largest step, reltol 1e-4).
+     - The top plates start on the amplifier outputs, not wherever the operating point leaves them. The production settings (default reltol, XSPICE's own truncation tolerance, 1 ns largest step) are held to a tight reference (5 ps largest step, reltol 1e-4) on the sample and, since R29, on the code with its residue.
      - bench ``numerics``, row ``numerics`` (at most 0.1 code) at tt and ss_cold
+   * - R23
+     - ss_cold, word -64, 850.05 mA, 50 mVpp AVDD ripple at 1 MHz: codes 402 401 403 405 403 against 402 quiet, 1.55 LSB rms. The p+ drains of the selected trim units injected AVDD into the hv mirror diode (8.6 nA at word 64, 16 nA at 127). The ripple bench ran at word 0 and could not see it.
+     - blocks supply ripple
+     - The trim bus and dump sit below an AVDD-referenced PMOS cascode gate, so every AVDD-well junction of the array moves with AVDD; each side has its own mirror, fed through a small-drain cascode. 1.6 to 2.4 nA peak at words +-64 and +-127 on the extracted amplifier. The ripple bench runs at the trimmed words near 150 and 850 mA and at +127 and -127 near 850 mA, each input half a code above a transition found at that word.
+     - bench ``ripple``, row ``supply_ripple`` at every corner; bench ``trimdac``
+   * - R24
+     - ss_cold, word 0, 850 mA: the sample moved by 0.03 mV or less under ripple, yet the codes moved by +-1 (0.63 LSB rms) from the converter after sampling.
+     - costs margin
+     - The comparator's kick reached the top plates differentially through VREF switches that AVDD - 0.4 V of gate drive left several times weaker than the AVSS switches, so it followed AVDD (about 1 LSB per 50 mV at ss_cold). The VREF switches are four times and the AVSS switches twice as wide: 0.11 LSB rms at ss_cold against 0.30 (schematic, hand runs).
+     - bench ``backend_ripple`` (inputs held, a transition found quiet and in each of five ripple phases), row ``backend_ripple`` (at most 0.25 LSB rms) at every corner
+   * - R25
+     - ff_hot, 0.82 V at the switch input: the pending text claimed 2.1 V on the sampling gate's oxide, which lies across the depletion layer while the channel is inverted; the real stresses are elsewhere, with CBOT dragged to -0.49 V at turn-on.
+     - costs reliability margin
+     - The bootstrap stress bench measures each device over a conversion. The gate-to-source and gate-to-drain voltages are held to the 1.65 V thin-oxide limit of the SG13G2 Process Specification (section 2.1); gate to bulk, drain to source and forward junction voltages are printed.
+     - bench ``bootstrap_stress``, row ``bootstrap_oxide`` at ff_hot
+   * - R26
+     - tt, 150 mA, word changed inside one transient: from word 0 the trim mirror carried no current, so 0 to 1 was still 0.29 code short after 10 us.
+     - hidden
+     - Each side's mirror carries a standing 10 nA from four array units, cancelled in the summing nodes, so no gate starts from zero current. The trim procedure and the datasheet wait 5 us after a word change.
+     - bench ``trim_settling`` (0 to +-1, 63 to 64, +-127 to 0 and more in one transient), row ``trim_settling`` (at most 5 us) at every corner
+   * - R27
+     - CI took 84 to 96 minutes; a conversion cost about 20 s, and 9 runs of a sign-off stopped on a too small timestep.
+     - blocks the CI check
+     - The macro simulates the amplifier's reduced extraction (fingers merged with ng kept, only all-supply devices dropped), held to the full extraction. Codes are read after the last decision, the offset figure takes 3 sign runs from the trim's prediction and a drift point one conversion. The stops come from a Newton iterate that reaches 1e6 V or more in the comparator's regeneration, where the kit's PSP103 junction current turns NaN, and ngspice retries from that iterate; no block change removes them, so production keeps XSPICE's own truncation tolerance and a stop fails its bench.
+     - bench ``reduction``, row ``reduction_check``; ``make benchmark``; CPU by bench and CI time in the README
+   * - R28
+     - The pending text said the benches repeat runs that stopped; a run was repeated only when it had a guess.
+     - false results
+     - A transient that stops is never repeated; only an operating point that fails with a guess is found again without it. The pending list says what the benches do.
+     - ``tests/test_macro.py`` (a stopped run is not repeated, a failed guessed operating point is)
+   * - R29
+     - tt, chgtol 1e-13: the sample stayed within 27 uV of the reference, but the codes read 77, 250 and 427 against 78, 252 and 426.
+     - false results
+     - The numerics bench compares the code with the residue after the eighth decision as well as the sample, at ten currents from 103 to 950 mA, one run a current.
+     - bench ``numerics``, row ``numerics`` at tt and ss_cold
+   * - T1
+     - Trim change: capacitance from the nets that now follow AVDD to anything held at AVSS is charged through the cascode into the hv diode, 0.157 nA per fF at 1 MHz; 45 fF would bring back 1 LSB rms, and the prototype had no wire load there.
+     - hidden
+     - Each mirror stands whole beside the summing-node wiring; the feeds and the array gate run between AVDD shields over an AVDD plate, with NWell under the PMOS-only rows (2.5 and 0.9 fF on the feeds to nets that do not follow AVDD). The schematic carries these loads.
+     - trim DAC deck with AC on AVDD on the extracted amplifier (1.6 to 2.4 nA peak at +-64 and +-127); row ``supply_ripple``
+   * - T2
+     - Trim change: a 0 to 64 step at ff_hot settles in about 3.7 us by hand, against the 3 us the proposal would publish.
+     - costs margin
+     - The stated wait is 5 us, and the figure is taken on the extracted amplifier at every corner (4.6 us worst, ss_hot).
+     - bench ``trim_settling``, row ``trim_settling``
+   * - T3
+     - Trim change: word 127 trimmed at 1.20 V moves 384 uV at the shunt at 1.08 or 1.32 V, through DIBL in the reference chain. No row moves AVDD after the trim.
+     - hidden
+     - xm_tr1 and xm_tr2 are cascoded: 164 uV from 1.08 to 1.32 V at word 127 (trim DAC deck at three supplies, tt, schematic). The rest is DIBL in the mirror output devices.
+     - hand runs of the trim DAC deck; listed in the pending list as a figure no row holds
+   * - T4
+     - Trim change: the trim cascode bias device ran eight times the current density of the branch cascodes, leaving its sink 0 to 45 mV out of triode.
+     - costs margin
+     - xm_tc_cas is 8/0.5 um, the branch cascodes' density.
+     - bench ``trim_settling`` and ``trimdac`` at every corner
+   * - T5
+     - Trim change: the plus and minus mirrors differ, up to 8.4 % in slope in the prototype's samples, so a word read with one step size errs by half the split times the word (320 uV at word 76).
+     - hidden
+     - The trim procedure is unaffected, since its two search words straddle zero only near the null. Anything that converts a word to an offset (the model) must use one step for each sign.
+     - listed with the model in the pending list
+   * - T6
+     - Trim change: with AVDD at 0 V and the rail and VCM up, the wider p+ drains on the summing nodes are forward-biased by about 0.6 V.
+     - hidden
+     - Same case as the open ``summing_nodes_unpowered`` item, now with wider junctions.
+     - listed in the pending list

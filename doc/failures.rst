@@ -33,6 +33,8 @@ Converter back end
 - **Bootstrap turn-off pulling the input.** A strong input device pulled the bootstrap charge out of the input as the switch opened, a 230 mV dip and 4 mV of signal-dependent error. The device is now weak (0.4 mV).
 - **First conversion after reset at ss_cold.** SAMPLE was high through reset, so the bootstrap capacitors never charged and the first code after power-up was 15 against 360 at ss_cold. Reset now holds the switches open, so the capacitors charge, and the first falling edge after reset starts a full track (bench ``first_valid``, error 0 at tt and ss_cold).
 
+- **Back end moved with AVDD ripple (fixed, R24).** At ss_cold a 50 mVpp, 1 MHz ripple on AVDD moved the back end's code transitions by up to 0.5 LSB (0.30 LSB rms in the ``backend_ripple`` bench), while the sample itself moved by 0.03 mV or less. Each comparator evaluation pulls both top plates down by a few millivolts for a few hundred picoseconds, and how much of that kick each plate keeps depends on how firmly its bottom plates are held. The NMOS VREF switches, with only AVDD - 0.4 V of gate drive from the logic buffers, were several times weaker than the AVSS switches, so the kick became a differential error that followed the bit pattern (1.7 LSB at ss_cold) and AVDD (about 1 LSB per 50 mV). Ripple on the logic supply alone gave the whole shift; ripple on the comparator and its clock cells alone, or on the DAC's own supply alone, gave none, and a stiff VREF changed nothing. The VREF switches are now four times and the AVSS switches twice their former width: the kick error is 0.2 LSB and its sensitivity 0.14 LSB per 50 mV, and ``backend_ripple`` reads 0.11, 0, 0 and 0 LSB rms at ss_cold, tt, ss_hot and ff_hot against 0.30, 0.11, 0.30 and 0 before (schematic, hand runs, and ``signoff sim`` at ss_cold). The MSB's VREF dip grew from 3.9 to 6.8 mV and recovers long before the decision.
+
 Whole macro
 -----------
 
@@ -98,3 +100,15 @@ Amplifier layout
 - **Latch-up distance.** A trial floorplan put a PMOS more than 20 um from the tie strip under a deep routing channel (LU.a); it was dropped.
 - **Wiring far over the estimates.** The extracted wiring is 46 to 59 fF on the first-stage and fold nets, 22 to 28 fF on the summing nodes and about 100 fF on the outputs, against the 5 and 10 fF estimates; the differential margin of the extracted amplifier is 61 to 63 degrees against 65 to 68 on the schematic (loops bench on a private configuration, extracted amplifier).
 - **Open-loop gain bench without an operating point at ss_hot.** A 1 GOhm, 1 F loop around the amplifier left Newton without a start; source stepping failed and the transient operating point ran for more than 15 minutes. The loop is 10 MOhm and 10 uF, with the inputs and outputs guessed at 0.6 V.
+
+Extracted amplifier and the third review
+----------------------------------------
+
+- **Runs stopping on a too small timestep: the first NaN comes from the transistor junctions (open).** At a truncation tolerance of 5, 4 of 50 four-conversion runs stopped at tt and 5 of 50 at ss_cold (100 to 900 mA, offset word 0, gain word 16, no mismatch; hand runs, schematic), each 0.55 to 1.06 ns after the comparator clock rose for a decision. The kit's PSP103 and r3_cmc models were rebuilt from the kit's Verilog-A with a check that prints any evaluation with a non-finite result (built without the check, each is identical to the kit's library). In the five failing decks that stopped again at the same time with both checked models, the first non-finite value was a PSP103 junction current at a Newton iterate of 1e6 to 1e13 V, in the comparator, the clock gate, the logic buffers or a gain-switch level shifter. No rsil instance returned a non-finite value from finite terminal voltages: its range warnings come from the first iterations of the operating point, and those at a stop from the amplifier's sense feeds at the same wild iterate. After the NaN every smaller step evaluates every device at NaN node voltages, because the kit's models limit no voltage step and the retried step starts from the last iterate. The node that ngspice names (``xdut.xdivider.srcp`` or ``srcn``) is the first in matrix order to fail the convergence test, since the divider is the first instance of the top level. With every rsil of the divider replaced by an ideal resistor and its end capacitances (a diagnosis only), 6 of 50 runs stopped at tt and 11 of 50 at ss_cold at the same currents. All nine failing decks ran through at XSPICE's own truncation tolerance, which production keeps. The cause lies in the simulator's step recovery, not in a block, so no change to a block removes it, and the remaining stops stay listed.
+- **Stopped runs repeated (fixed).** A run that stopped with a guessed operating point was repeated without the guess, so a stop could pass unnoticed into a figure. Only an operating point that fails with a guess is now found again without it; a transient that stops fails its bench.
+- **Reduced extraction larger than estimated.** Merging the extracted amplifier's fingers gave 109 transistors, not about 84. Fifteen dummies on signal nets are written with no source area, so the kit's model computes both of their junctions itself, and a merged device with summed junctions would differ from the full extraction; they stay apart. A conversion on the reduced netlist costs about 1.3 times the schematic (24.6 to 26.5 s against 18.6 to 19.2 s at tt, hand runs), most of it in the kept RC network.
+- **Runs longer than their reading.** Every search conversion ran to 3 ns after VALID rose. The code is now read from the DAC controls after the eighth decision and from the comparator output before the logic takes the ninth, 16 ns sooner, which saves about a tenth of a conversion (hand runs at tt, decided and VALID codes equal).
+- **Numerics row blind to the decisions (fixed).** The row compared only the held sample. It now also compares the code with the residue after the eighth decision, which is continuous across transitions, at ten currents a corner, one sign-off run a current (the reference at 5 ps steps costs about 190 s a conversion at tt on the schematic).
+- **Trim DAC couples AVDD into the summing nodes (fixed, R23).** The selected units' p+ drains in AVDD wells injected the AVDD ripple into the hv mirror diode, which copied it into both summing nodes (8.6 nA at word 64, 16 nA at 127, schematic). The bus and the dump are now held below an AVDD-referenced cascode gate, so every AVDD-well junction of the array moves with AVDD, and a mirror a side is fed through PMOS cascodes with a small drain on each hv diode. On the extracted amplifier words +-64 and +-127 carry 1.6 to 2.4 nA peak at 1 MHz (trim DAC deck, tt and ss_cold). The first layout of the new path brought word 127 back to 4.7 nA, because the array drain trunks and the array gate faced the substrate; NWell under the PMOS-only rows and AVDD shields beside the feed and gate tracks fixed it.
+- **Trim settling from word 0 (fixed, R26).** From word 0 the mirror carried no current and 0 to 1 was still short after 10 us. Each mirror now carries a standing 10 nA from four array units, which cancel in the summing nodes. The trim settling bench steps the slowest changes in one transient: 4.0 us at tt and 4.6 us at ss_hot on the extracted amplifier against the 5 us that the trim procedure waits. With the word inverters in the reference row the logic lines coupled into the reference and settling took 6 us; the inverters moved to the switch row.
+- **AVDD moved the trim step.** The review of the new trim path found that word 127, trimmed at 1.20 V, moved by 384 uV at the shunt at 1.08 or 1.32 V through the DIBL of the reference chain. xm_tr1 and xm_tr2 are cascoded, which brings the span from 1.08 to 1.32 V to 164 uV (trim DAC deck, tt, schematic).
