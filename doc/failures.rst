@@ -35,6 +35,8 @@ Converter back end
 
 - **Back end moved with AVDD ripple (fixed, R24).** At ss_cold a 50 mVpp, 1 MHz ripple on AVDD moved the back end's code transitions by up to 0.5 LSB (0.30 LSB rms in the ``backend_ripple`` bench), while the sample itself moved by 0.03 mV or less. Each comparator evaluation pulls both top plates down by a few millivolts for a few hundred picoseconds, and how much of that kick each plate keeps depends on how firmly its bottom plates are held. The NMOS VREF switches, with only AVDD - 0.4 V of gate drive from the logic buffers, were several times weaker than the AVSS switches, so the kick became a differential error that followed the bit pattern (1.7 LSB at ss_cold) and AVDD (about 1 LSB per 50 mV). Ripple on the logic supply alone gave the whole shift; ripple on the comparator and its clock cells alone, or on the DAC's own supply alone, gave none, and a stiff VREF changed nothing. The VREF switches are now four times and the AVSS switches twice their former width: the kick error is 0.2 LSB and its sensitivity 0.14 LSB per 50 mV, and ``backend_ripple`` reads 0.11, 0, 0 and 0 LSB rms at ss_cold, tt, ss_hot and ff_hot against 0.30, 0.11, 0.30 and 0 before (schematic, hand runs, and ``signoff sim`` at ss_cold). The MSB's VREF dip grew from 3.9 to 6.8 mV and recovers long before the decision.
 
+- **Bootstrap bottom plate below ground at turn-on (fixed, R25).** At turn-on xm_on fed the switch gate from the bootstrap capacitor while CBOT floated, because xm_chg_n had just turned off and the weak xm_in waits for GATE, so CTOP and CBOT fell together until GATE opened xm_in. CBOT reached -0.48 V at ff_hot and -0.47 V at ss_cold, which put 1.76 V under SAMPLE on xm_z_n against the 1.65 V thin-oxide limit and forward-biased the n+ junctions on CBOT. A 1 um NMOS from VIN (xm_hold) now holds CBOT from the start of the track, gated by its own skewed inverter: the weak pull-up keeps CTOP from rising far over the grounded gate before xm_on connects, and the strong pull-down turns it off before the switch opens, so xm_in stays weak. The stress bench gives 1.53 V at ff_hot and 1.26 V at ss_cold, with CBOT at most 0.25 V below ground; track settling, kick and the first code are unchanged or better (hand runs, schematic). Driven straight from SAMPLE, the device either left CBOT at -0.34 V (0.3 um) or lifted CTOP to 1.60 V over the grounded gate (1 um). The AVDD source of xm_chg_p is still forward-biased by 0.69 V into the CTOP well at turn-off (listed).
+
 Whole macro
 -----------
 

@@ -16,7 +16,7 @@ xm_gnd BOT DB AVSS AVSS sg13_lv_nmos w={wgnd} l=0.13u $ full gate drive, so half
 
 * BOOTSTRAPPED SAMPLING SWITCH
 * The gate is lifted to VIN plus the stored AVDD while SAMPLE is high.
-* Every device sees at most about AVDD across any two terminals.
+* Gate to source and gate to drain stay within 1.53 V at ff_hot, under the kit's 1.65 V.
 .subckt dac_bootstrap VIN TOP SAMPLE SAMPLEB AVDD AVSS
 xc_boot CTOP CBOT cap_cmim w=16u l=16u $ 390 fF, ten times the gate node, so the gate sees 0.9 AVDD
 xm_chg_n CBOT SAMPLEB AVSS AVSS sg13_lv_nmos w=1u l=0.13u $ charges the bottom plate during hold, 150 ns available
@@ -27,6 +27,18 @@ xm_z_n Z SAMPLE CBOT AVSS sg13_lv_nmos w=2u l=0.13u $ turns xm_on on, then holds
 * xm_in is kept weak. At turn-off xm_on drags CTOP and CBOT down, and a strong xm_in would pull
 * that charge out of VIN while the switch is still on (4 mV of signal-dependent error at tt).
 xm_in CBOT GATE VIN AVSS sg13_lv_nmos w=0.15u l=0.5u $ puts the capacitor bottom on VIN within 20 ns
+
+* BOTTOM-PLATE HOLD AT TURN-ON
+* At turn-on xm_on feeds the gate node from the capacitor before GATE opens xm_in. CBOT floated
+* down to -0.48 V at ff_hot, which put 1.76 V under SAMPLE on xm_z_n and forward-biased the
+* junctions on CBOT. xm_hold puts CBOT on VIN from the start of the track. Its gate has its own
+* inverter. The weak pull-up keeps xm_hold from lifting CTOP far over a gate still at ground
+* (1.53 V at ff_hot, 1.60 V when driven from SAMPLE), and the strong pull-down turns it off
+* before the switch opens, so that it adds little to the charge that turn-off draws from VIN.
+xm_hold CBOT HOLD VIN AVSS sg13_lv_nmos w=1u l=0.13u $ carries the gate-node charge at turn-on
+xm_hold_n HOLD SAMPLEB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ fast fall at turn-off
+xm_hold_p HOLD SAMPLEB AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u $ slower rise at turn-on
+
 xm_off_t GATE AVDD OFFMID AVSS sg13_lv_nmos w=2u l=0.13u $ cascode so that xm_off sees no more than AVDD
 xm_off OFFMID SAMPLEB AVSS AVSS sg13_lv_nmos w=2u l=0.13u $ discharges the gate within about 200 ps
 xm_sw VIN GATE TOP AVSS sg13_lv_nmos w=6u l=0.13u ng=2 $ a few hundred Ohm at ss, 1.08 V, -40 C, small junctions on the top plate
