@@ -62,8 +62,12 @@ def transfer(bench):
     figure("gain_word", words.gain_word)
 
 
-def offset_at(bench, words, first_span_uv=100.0, resolution_uv=25.0, **conditions):
-    """Sign toggle by bisection of sign runs, starting where the trim's own searches put it."""
+def offset_at(bench, words, first_span_uv=200.0, resolution_uv=25.0, **conditions):
+    """Sign toggle by bisection of sign runs, starting where the trim's own searches put it.
+
+    The prediction misses by up to about 170 uV (DAC and trim nonlinearity between the 150 and
+    850 mA chord and mid-scale, and the pivot of a gain step), so the span is +-200 uV, four runs.
+    """
     return trim.offset_uv(lambda current: bench.sign(current, words.offset_word, words.gain_word, **conditions),
                           resolution_uv, first_span_uv, words.predicted_offset_uv)
 

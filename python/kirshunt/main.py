@@ -57,7 +57,7 @@ def plot(path, codes, times, sampled):
     axes.step([time * 1e6 for time in sampled], codes, where="post", color="C0", label="code at the sampling edge")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("code")
-    axes.set_title("kirshunt at tt, schematic, 500 mA with 200 mApp at 400 kHz", fontsize=9)
+    axes.set_title("kirshunt at tt, amplifier extracted, 500 mA with 200 mApp at 400 kHz", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
