@@ -114,3 +114,6 @@ Extracted amplifier and the third review
 - **Trim DAC couples AVDD into the summing nodes (fixed, R23).** The selected units' p+ drains in AVDD wells injected the AVDD ripple into the hv mirror diode, which copied it into both summing nodes (8.6 nA at word 64, 16 nA at 127, schematic). The bus and the dump are now held below an AVDD-referenced cascode gate, so every AVDD-well junction of the array moves with AVDD, and a mirror a side is fed through PMOS cascodes with a small drain on each hv diode. On the extracted amplifier words +-64 and +-127 carry 1.6 to 2.4 nA peak at 1 MHz (trim DAC deck, tt and ss_cold). The first layout of the new path brought word 127 back to 4.7 nA, because the array drain trunks and the array gate faced the substrate; NWell under the PMOS-only rows and AVDD shields beside the feed and gate tracks fixed it.
 - **Trim settling from word 0 (fixed, R26).** From word 0 the mirror carried no current and 0 to 1 was still short after 10 us. Each mirror now carries a standing 10 nA from four array units, which cancel in the summing nodes. The trim settling bench steps the slowest changes in one transient: 4.0 us at tt and 4.6 us at ss_hot on the extracted amplifier against the 5 us that the trim procedure waits. With the word inverters in the reference row the logic lines coupled into the reference and settling took 6 us; the inverters moved to the switch row.
 - **AVDD moved the trim step.** The review of the new trim path found that word 127, trimmed at 1.20 V, moved by 384 uV at the shunt at 1.08 or 1.32 V through the DIBL of the reference chain. xm_tr1 and xm_tr2 are cascoded, which brings the span from 1.08 to 1.32 V to 164 uV (trim DAC deck, tt, schematic).
+- **Offset figure's bisection started too narrow.** The bisection started on +-100 uV around the toggle that the trim's searches predict, but in a clean-clone sign-off run the prediction missed by 164 uV (tt, 1.08 V, sample 1, after a four-step gain change), so the span widened tenfold and the figure took 11 sign runs instead of 3. The span is +-200 uV, four sign runs.
+- **Whole check over its time with the extracted amplifier (open).** A conversion on the reduced extraction costs 24.7 s of CPU at tt and 26.7 s at ss_cold (``make benchmark``), and with eight runs at once a trim with its offset figure took 218 to 549 s in the first sign-off run of this design, so the 90 trims alone take over an hour of the 8 cores. The plan's budget of 13 s a conversion rests on a looser truncation tolerance, which waits on the timestep stops; the whole check stays listed.
+

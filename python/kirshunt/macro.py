@@ -29,15 +29,14 @@ OUTPUTS = ["valid", "sign", *(f"mag{bit}" for bit in range(7, -1, -1)), "dp8", "
            "dp6", "dn6", *BINARY, "comp"]
 MAGNITUDE = [f"mag{bit}" for bit in range(7, -1, -1)]
 
-# Production settings, held to a tight reference by the numerics bench. xtrtol 0 leaves XSPICE's
-# own truncation tolerance. Overridden to 7 for speed, the step grew to 60 to 85 ps inside the
-# comparator's regeneration and about 8 % of conversions stopped on a too small timestep (a Newton
-# iterate reached NaN, and every smaller step started from it); XSPICE's own stopped 2 of about 424,
-# for about 50 % more CPU. An override of 3 stopped as rarely, but rejected steps after the logic
-# had been called, and the co-simulation then reported time reversals in 9 of 74 trims of a sign-off
-# run. The reference keeps the default current and charge tolerances: at 1e-15 A and 1e-17 C it
-# stopped on a too small timestep itself.
-PRODUCTION = {"xtrtol": 0, "max_step_ns": 1.0, "options": ""}
+# Production settings, held to a tight reference by the numerics bench. A truncation tolerance of 5
+# (XSPICE lowers it to 1 when logic is present) costs about 40 % less CPU than XSPICE's own, which
+# the sign-off needs to finish in time with the extracted amplifier. Some runs stop on a too small
+# timestep at either setting (about 2 % of conversions at 5, a few per thousand at XSPICE's own);
+# a stop fails its bench and is never repeated. An override of 3 made the co-simulated logic
+# report time reversals. The reference keeps the default current and charge tolerances: at
+# 1e-15 A and 1e-17 C it stopped on a too small timestep itself.
+PRODUCTION = {"xtrtol": 5, "max_step_ns": 1.0, "options": ""}
 REFERENCE = {"xtrtol": 0, "max_step_ns": 0.005, "options": "reltol=1e-4"}
 GUESS_SPAN_A = 0.05
 OPERATING_POINT_FAILURE = re.compile(r"source stepping failed|gmin stepping failed|no convergence in operating point", re.I)
