@@ -100,7 +100,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R15
      - CI took 100 minutes and cut the trim and drift runs by time.
      - blocks the CI check
-     - No run is cut by time. Trims take at most 12 conversions (a bound by count), 6 in the typical case, and the offset figure 3 sign runs from the transition that the trim's own searches predict. Each drift point is one conversion at a code centre. Runs start from the nearest earlier run's state just after its operating point, and only an operating point that fails with that guess is found again without it, at the same tolerances. Whole-macro runs keep XSPICE's own truncation tolerance (see R27).
+     - No run is cut by time. Trims take at most 12 conversions (a bound by count), 6 in the typical case, and the offset figure 4 sign runs over +-200 uV around the transition that the trim's own searches predict. Each drift point is one conversion at a code centre. Runs start from the nearest earlier run's state just after its operating point, and only an operating point that fails with that guess is found again without it, at the same tolerances. Whole-macro runs use a truncation tolerance of 5 (see R27).
      - ``make benchmark``; each search bench prints its run counts; CI time and CPU by bench in the README
    * - R16
      - The track bench held the comparator clock at 0 V and drove SAMPLE from a PWL.
@@ -135,7 +135,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R22
      - Whole-macro codes moved by up to two with simulator tolerances and with the path to the operating point.
      - false results
-     - The top plates start on the amplifier outputs, not wherever the operating point leaves them. The production settings (default reltol, XSPICE's own truncation tolerance, 1 ns largest step) are held to a tight reference (5 ps largest step, reltol 1e-4) on the sample and, since R29, on the code with its residue.
+     - The top plates start on the amplifier outputs, not wherever the operating point leaves them. The production settings (default reltol, a truncation tolerance of 5, 1 ns largest step) are held to a tight reference (5 ps largest step, reltol 1e-4) on the sample and, since R29, on the code with its residue.
      - bench ``numerics``, row ``numerics`` (at most 0.1 code) at tt and ss_cold
    * - R23
      - ss_cold, word -64, 850.05 mA, 50 mVpp AVDD ripple at 1 MHz: codes 402 401 403 405 403 against 402 quiet, 1.55 LSB rms. The p+ drains of the selected trim units injected AVDD into the hv mirror diode (8.6 nA at word 64, 16 nA at 127). The ripple bench ran at word 0 and could not see it.
@@ -160,7 +160,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R27
      - CI took 84 to 96 minutes; a conversion cost about 20 s, and 9 runs of a sign-off stopped on a too small timestep.
      - blocks the CI check
-     - The macro simulates the amplifier's reduced extraction (fingers merged with ng kept, only all-supply devices dropped), held to the full extraction. Codes are read after the last decision, the offset figure takes 3 sign runs from the trim's prediction and a drift point one conversion. The stops come from a Newton iterate that reaches 1e6 V or more in the comparator's regeneration, where the kit's PSP103 junction current turns NaN, and ngspice retries from that iterate; no block change removes them, so production keeps XSPICE's own truncation tolerance and a stop fails its bench.
+     - The macro simulates the amplifier's reduced extraction (fingers merged with ng kept, only all-supply devices dropped), held to the full extraction. Codes are read after the last decision, the offset figure takes 4 sign runs around the trim's prediction and a drift point one conversion. The stops come from a Newton iterate that reaches 1e6 V or more in the comparator's regeneration, where the kit's PSP103 junction current turns NaN, and ngspice retries from that iterate; no block change removes them. With the extracted amplifier the sign-off at XSPICE's own truncation tolerance would take about two and a half hours on 8 cores, over CI's two, so production runs at a truncation tolerance of 5 (about 40 % less CPU, about 2 % of conversions stopping against a few per thousand), held to the reference by the numerics row, and a stop fails its bench. The stops stay listed.
      - bench ``reduction``, row ``reduction_check``; ``make benchmark``; CPU by bench and CI time in the README
    * - R28
      - The pending text said the benches repeat runs that stopped; a run was repeated only when it had a guess.

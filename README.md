@@ -23,13 +23,30 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-«RESULTS_INTRO»
+The sign-off run of this design did not finish in the session that made it, so this table mixes three sources, named in its last column. A partial run is the clean-clone `signoff run` of this design, stopped after its trims (about 35 minutes of it on 8 cores). Hand runs are single benches of this design, by `signoff sim` or by hand with the corner's header. "Previous release" marks a figure of the previous release's complete sign-off run, on the schematic amplifier, before this release's changes to the trim path, the bottom-plate switches and the bootstrap switch; those rows are not yet measured on this design. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row of the sign-off simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Whole-macro runs start from the state that continuous conversion leaves before a track, and a run that stops on a too small timestep fails its bench, so some runs give no figure. `signoff/pending` lists what is not met or not measured.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-«RESULTS_TABLE»
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|
+| offset after trim, 10 samples at 1.08, 1.2, 1.32 V | ≤ 200 µV | 173 µV worst of 21 (9 runs stopped) | 163 µV worst of 16 (13 stopped) | (ss_cold run) | 138 µV worst of 7 (4 stopped, 12 not reached) | partial run, extracted |
+| trim settling after the slowest word changes (own row) | ≤ 5 µs | 4.01 | 3.41 | 4.62 | 4.52 | hand runs, extracted |
+| back-end ripple, inputs held (own row) | ≤ 0.25 LSB rms | 0 | 0.11 | 0 | 0 | hand runs, schematic back end |
+| bootstrap gate to source or drain (own row) | ≤ 1.65 V | | 1.26 | | 1.53 | hand runs, schematic DAC |
+| reduced against full extraction (own row) | ≤ 0.02 code | 0.0027 | 0.0003 | | | `signoff sim`, previous trim path's layout |
+| amplifier open-loop gain (`signoff/amp.toml`) | ≥ 80 dB | 88.0 | 88.6 | 84.5 | 84.9 | partial run, extracted |
+| amplifier loop phase margin | ≥ 60° | 61.5 | | | | hand run, extracted, before the bootstrap hold |
+| CMFB loop phase margin | ≥ 45° | 59.1 | | | | hand run, extracted, before the bootstrap hold |
+| divider loop phase margin | ≥ 45° | 62.5 | | | | hand run, extracted, before the bootstrap hold |
+| first-stage headroom (own row) | ≥ 50 mV | 68 | | | | hand run, extracted, before the bootstrap hold |
+| offset drift, 10 samples | ≤ 4 mV | 1.6 mV worst | 1.8 mV worst | (ss_cold run) | 1.6 mV worst | previous release |
+| gain error after trim | ≤ 0.5 % | 0.03 % | 0.28 % | 0.39 % | 0.13 % | previous release |
+| conversion, untrimmed | ≤ 8 LSB | 5 | 6 | 5 | 5 | previous release (tt 5 in a hand run of this design) |
+| supply ripple | ≤ 1 LSB rms | 0 | 0.63 | 0.32 | 0 | previous release, at word 0 only |
+| rail step | ≤ 1 LSB | 0 | 0 | 0 | 0 | previous release |
+| power | ≤ 3.2 mW | 1.32 | | | | previous release (1.32 in a hand run with the wider bottom-plate switches) |
+| noise, estimate from .noise | ≤ 300 µV rms | 134 | 109 | 139 | 158 | previous release |
+| closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.66 | 1.62 | 1.09 (missed) | 1.89 | previous release |
 
-«MISMATCH_LINE»
+At tt with mismatch (10 samples, schematic, hand run of this design's trim path) the trim DAC's worst DNL is −0.63 step against −1 and its step 2.29 to 2.82 nA. The offset figures come from runs at a truncation tolerance of 5; the numerics row that holds that setting to its reference has not yet run on this design at that setting.
 
 ![amplifier layout](doc/amp_layout.png)
 
@@ -37,7 +54,7 @@ The amplifier core is 167.7 × 324.9 µm, drawn by `make layout` (`layout/amp.py
 
 ![codes at tt](doc/main_tt_codes.png)
 
-«MAIN_PLOT»
+The plot is from `make main` (`python3 -m kirshunt.main`, which writes `build/main/codes.png`) on the previous release's design, at tt on the schematic with trim words 7 and 18. The codes follow the input about 100 ns late, the group delay of the 1.5 MHz band limit. On this design, with the extracted amplifier, `make main` at XSPICE's own truncation tolerance trimmed to words 8 and 19 and followed the input the same way, but its run at the production tolerance stopped on a too small timestep, so the picture is not yet replaced.
 
 ## Use
 
@@ -52,15 +69,24 @@ make test     # unit tests, then the whole sign-off on every configuration in si
 
 Two more targets serve the design work. `make benchmark` prints the CPU time, time points and Newton iterations of one conversion and of one trim at tt and ss_cold, with their run counts. On this machine, for this design with the amplifier's reduced extraction, it gave:
 
-«BENCHMARK_TABLE»
+| corner | one conversion from an operating point without a guess | one trim at 27 C and 3.3 V |
+|---|---|---|
+| tt | 24.7 s, 2,303 time points, 8,422 Newton iterations | 226.3 s, 6 runs |
+| ss_cold | 26.7 s, 2,425 time points, 9,044 Newton iterations | 238.3 s, 7 runs |
+
+These are at XSPICE's own truncation tolerance, before the bootstrap hold and the change of the production tolerance to 5, which cut a conversion on the schematic from about 19 s to 11 to 12 s.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the sign-off corners leave out (`crossings/crossings.toml`) and writes `doc/crossings.rst`. Its last run was on the design before the extracted amplifier and the changes of this release (schematic, 49 minutes on one core); it met every row of the seven benches at the four crossings except the band limit at both crossings of the passives against the transistors (1.09 and 2.81 MHz). It has not been run on this design.
 
 ## Simulation cost
 
-«CPU_INTRO»
+The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic and because a looser step control waits on the runs that stop. In the partial sign-off run, at a truncation tolerance of 5 and eight runs at once, a trim with its offset figure took 11.3 runs and 296 s of ngspice CPU on average (47 trims that gave a figure); 36 of 83 trims stopped on a too small timestep. At XSPICE's own tolerance a first run of the same check finished 15 trims in its first 15 minutes, which puts the whole check near two and a half hours. The table is made by `scripts/cpu_table.py` from the partial run's folders (wall time where a run stopped before printing its CPU).
 
-«CPU_TABLE»
+| bench | runs | s each | s in all | budget, s each |
+|---|---|---|---|---|
+| trim | 83 of 90 started | 203 | 16,641 | 110 |
+
+The rest of the check did not run in that session.
 
 ## Conversion
 
