@@ -23,11 +23,11 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-The sign-off run of this design did not finish in the session that made it, so this table mixes three sources, named in its last column. A partial run is the clean-clone `signoff run` of this design, stopped after its trims (about 35 minutes of it on 8 cores). Hand runs are single benches of this design, by `signoff sim` or by hand with the corner's header. "Previous release" marks a figure of the previous release's complete sign-off run, on the schematic amplifier, before this release's changes to the trim path, the bottom-plate switches and the bootstrap switch; those rows are not yet measured on this design. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row of the sign-off simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Whole-macro runs start from the state that continuous conversion leaves before a track, and a run that stops on a too small timestep fails its bench, so some runs give no figure. `signoff/pending` lists what is not met or not measured.
+The sign-off run of this design did not finish in the session that made it, so this table mixes three sources, named in its last column. A partial run is the clean-clone `signoff run` of this design, stopped after its trims and part of its drift runs. Hand runs are single benches of this design, by `signoff sim` or by hand with the corner's header. "Previous release" marks a figure of the previous release's complete sign-off run, on the schematic amplifier, before this release's changes to the trim path, the bottom-plate switches and the bootstrap switch; those rows are not yet measured on this design. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row of the sign-off simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Whole-macro runs start from the state that continuous conversion leaves before a track, and a run that stops on a too small timestep fails its bench, so some runs give no figure. `signoff/pending` lists what is not met or not measured.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| offset after trim, 10 samples at 1.08, 1.2, 1.32 V | ≤ 200 µV | 173 µV worst of 21 (9 runs stopped) | 163 µV worst of 16 (13 stopped) | (ss_cold run) | 138 µV worst of 7 (4 stopped, 12 not reached) | partial run, extracted |
+| offset after trim, 10 samples at 1.08, 1.2, 1.32 V | ≤ 200 µV | 173 µV worst of 21 (9 runs stopped) | 163 µV worst of 17 (13 stopped) | (ss_cold run) | 138 µV worst of 20 (9 stopped) | partial run, extracted |
 | trim settling after the slowest word changes (own row) | ≤ 5 µs | 4.01 | 3.41 | 4.62 | 4.52 | hand runs, extracted |
 | back-end ripple, inputs held (own row) | ≤ 0.25 LSB rms | 0 | 0.11 | 0 | 0 | hand runs, schematic back end |
 | bootstrap gate to source or drain (own row) | ≤ 1.65 V | | 1.26 | | 1.53 | hand runs, schematic DAC |
@@ -80,11 +80,11 @@ These are at XSPICE's own truncation tolerance, before the bootstrap hold and th
 
 ## Simulation cost
 
-The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic and because a looser step control waits on the runs that stop. In the partial sign-off run, at a truncation tolerance of 5 and eight runs at once, a trim with its offset figure took 11.3 runs and 296 s of ngspice CPU on average (47 trims that gave a figure); 36 of 83 trims stopped on a too small timestep. At XSPICE's own tolerance a first run of the same check finished 15 trims in its first 15 minutes, which puts the whole check near two and a half hours. The table is made by `scripts/cpu_table.py` from the partial run's folders (wall time where a run stopped before printing its CPU).
+The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic and because a looser step control waits on the runs that stop. In the partial sign-off run, at a truncation tolerance of 5 and eight runs at once, a trim with its offset figure took 11.4 runs and 307 s of ngspice CPU on average (the 58 trims that gave a figure); 31 of the 90 trims stopped on a too small timestep. At XSPICE's own tolerance a first run of the same check finished 15 trims in its first 15 minutes, which puts the whole check near two and a half hours. The table is made by `scripts/cpu_table.py` from the partial run's folders (wall time where a run stopped before printing its CPU).
 
 | bench | runs | s each | s in all | budget, s each |
 |---|---|---|---|---|
-| trim | 83 of 90 started | 203 | 16,641 | 110 |
+| trim | 90 | 233 | 21,014 | 110 |
 
 The rest of the check did not run in that session.
 
