@@ -39,7 +39,7 @@ The sign-off run of this design did not finish in the session that made it, so t
 | first-stage headroom (own row) | ≥ 50 mV | 68 | | | | hand run, extracted, before the bootstrap hold |
 | offset drift, 10 samples | ≤ 4 mV | 1.6 mV worst | 1.8 mV worst | (ss_cold run) | 1.6 mV worst | previous release |
 | gain error after trim | ≤ 0.5 % | 0.03 % | 0.28 % | 0.39 % | 0.13 % | previous release |
-| conversion, untrimmed | ≤ 8 LSB | 5 | 6 | 5 | 5 | previous release (tt 5 in a hand run of this design) |
+| conversion, untrimmed | ≤ 8 LSB | 5 | 6 | 5 | 5 | previous release (tt 5 in a hand run with the extracted amplifier, before the new trim path) |
 | supply ripple | ≤ 1 LSB rms | 0 | 0.63 | 0.32 | 0 | previous release, at word 0 only |
 | rail step | ≤ 1 LSB | 0 | 0 | 0 | 0 | previous release |
 | power | ≤ 3.2 mW | 1.32 | | | | previous release (1.32 in a hand run with the wider bottom-plate switches) |
