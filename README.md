@@ -23,7 +23,7 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-The sign-off run of this design did not finish in the session that made it, so this table mixes three sources, named in its last column. A partial run is the clean-clone `signoff run` of this design, stopped after its trims and part of its drift runs. Hand runs are single benches of this design, by `signoff sim` or by hand with the corner's header. "Previous release" marks a figure of the previous release's complete sign-off run, on the schematic amplifier, before this release's changes to the trim path, the bottom-plate switches and the bootstrap switch; those rows are not yet measured on this design. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row of the sign-off simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Whole-macro runs start from the state that continuous conversion leaves before a track, and a run that stops on a too small timestep fails its bench, so some runs give no figure. `signoff/pending` lists what is not met or not measured.
+The sign-off run of this design did not finish in the session that made it, so this table mixes three sources, named in its last column. A partial run is the clean-clone `signoff run` of this design, stopped when the session ended, after its trims, drift runs, noise and part of the other whole-macro benches. Hand runs are single benches of this design, by `signoff sim` or by hand with the corner's header. "Previous release" marks a figure of the previous release's complete sign-off run, on the schematic amplifier, before this release's changes to the trim path, the bottom-plate switches and the bootstrap switch; those rows are not yet measured on this design. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row of the sign-off simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Whole-macro runs start from the state that continuous conversion leaves before a track, and a run that stops on a too small timestep fails its bench, so some runs give no figure. `signoff/pending` lists what is not met or not measured.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -37,14 +37,14 @@ The sign-off run of this design did not finish in the session that made it, so t
 | CMFB loop phase margin | ≥ 45° | 59.1 | | | | hand run, extracted, before the bootstrap hold |
 | divider loop phase margin | ≥ 45° | 62.5 | | | | hand run, extracted, before the bootstrap hold |
 | first-stage headroom (own row) | ≥ 50 mV | 68 | | | | hand run, extracted, before the bootstrap hold |
-| offset drift, 10 samples | ≤ 4 mV | 1.6 mV worst | 1.8 mV worst | (ss_cold run) | 1.6 mV worst | previous release |
-| gain error after trim | ≤ 0.5 % | 0.03 % | 0.28 % | 0.39 % | 0.13 % | previous release |
+| offset drift, 10 samples | ≤ 4 mV | 0.6 mV worst of 5 (5 stopped) | 1.4 mV worst of 2 (8 stopped) | (ss_cold run) | 1.6 mV worst of 9 (1 stopped) | partial run, extracted |
+| gain error after trim | ≤ 0.5 % | stopped | 0.11 % | stopped | stopped | partial run, extracted (previous release: 0.03, 0.28, 0.39, 0.13 %) |
 | conversion, untrimmed | ≤ 8 LSB | 5 | 6 | 5 | 5 | previous release (tt 5 in a hand run with the extracted amplifier, before the new trim path) |
 | supply ripple | ≤ 1 LSB rms | 0 | 0.63 | 0.32 | 0 | previous release, at word 0 only |
 | rail step | ≤ 1 LSB | 0 | 0 | 0 | 0 | previous release |
 | power | ≤ 3.2 mW | 1.32 | | | | previous release (1.32 in a hand run with the wider bottom-plate switches) |
-| noise, estimate from .noise | ≤ 300 µV rms | 134 | 109 | 139 | 158 | previous release |
-| closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.66 | 1.62 | 1.09 (missed) | 1.89 | previous release |
+| noise, estimate from .noise | ≤ 300 µV rms | 134 | 110 | 140 | 159 | partial run, extracted |
+| closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.67 | 1.62 | 1.09 (missed) | 1.89 | partial run, extracted |
 
 At tt with mismatch (10 samples, schematic, hand run of this design's trim path) the trim DAC's worst DNL is −0.63 step against −1 and its step 2.29 to 2.82 nA. The offset figures come from runs at a truncation tolerance of 5; the numerics row that holds that setting to its reference has not yet run on this design at that setting.
 
