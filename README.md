@@ -33,15 +33,17 @@ The sign-off run of this design did not finish in the session that made it, so t
 | bootstrap gate to source or drain (own row) | ≤ 1.65 V | | 1.26 | | 1.53 | hand runs, schematic DAC |
 | reduced against full extraction (own row) | ≤ 0.02 code | 0.0027 | 0.0003 | | | `signoff sim`, previous trim path's layout |
 | amplifier open-loop gain (`signoff/amp.toml`) | ≥ 80 dB | 88.0 | 88.6 | 84.5 | 84.9 | partial run, extracted |
-| amplifier loop phase margin | ≥ 60° | 61.5 | | | | hand run, extracted, before the bootstrap hold |
-| CMFB loop phase margin | ≥ 45° | 59.1 | | | | hand run, extracted, before the bootstrap hold |
-| divider loop phase margin | ≥ 45° | 62.5 | | | | hand run, extracted, before the bootstrap hold |
-| first-stage headroom (own row) | ≥ 50 mV | 68 | | | | hand run, extracted, before the bootstrap hold |
+| amplifier loop phase margin | ≥ 60° | 60.2 | 60.7 | 63.4 | 61.2 | partial run, extracted |
+| CMFB loop phase margin | ≥ 45° | 58.0 | 60.7 | 64.8 | 56.4 | partial run, extracted |
+| divider loop phase margin | ≥ 45° | 62.5 | 61.8 | 62.1 | 65.0 | partial run, extracted |
+| loop gain at 100 Hz (own row) | ≥ 60 dB | 68.7 | 69.2 | 65.8 | 65.5 | partial run, extracted |
+| first-stage headroom (own row) | ≥ 50 mV | 68.3 | 62.5 | 69.6 | 49.1 (missed) | partial run, extracted |
 | offset drift, 10 samples | ≤ 4 mV | 0.6 mV worst of 5 (5 stopped) | 1.4 mV worst of 2 (8 stopped) | (ss_cold run) | 1.6 mV worst of 9 (1 stopped) | partial run, extracted |
 | gain error after trim | ≤ 0.5 % | stopped | 0.11 % | stopped | stopped | partial run, extracted (previous release: 0.03, 0.28, 0.39, 0.13 %) |
-| conversion, untrimmed | ≤ 8 LSB | 5 | 6 | 5 | 5 | previous release (tt 5 in a hand run with the extracted amplifier, before the new trim path) |
+| conversion, untrimmed | ≤ 8 LSB | 5 | 5 | stopped | 5 | partial run, extracted |
+| strobe period | 199 to 201 ns | 200 | 200 | stopped | 200 | partial run, extracted |
 | supply ripple | ≤ 1 LSB rms | 0 | 0.63 | 0.32 | 0 | previous release, at word 0 only |
-| rail step | ≤ 1 LSB | 0 | 0 | 0 | 0 | previous release |
+| rail step | ≤ 1 LSB | 0 | 0 | 0 | 0 | partial run, extracted |
 | power | ≤ 3.2 mW | 1.32 | | | | previous release (1.32 in a hand run with the wider bottom-plate switches) |
 | noise, estimate from .noise | ≤ 300 µV rms | 134 | 110 | 140 | 159 | partial run, extracted |
 | closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.67 | 1.62 | 1.09 (missed) | 1.89 | partial run, extracted |
