@@ -117,3 +117,5 @@ Extracted amplifier and the third review
 - **Offset figure's bisection started too narrow.** The bisection started on +-100 uV around the toggle that the trim's searches predict, but in a clean-clone sign-off run the prediction missed by 164 uV (tt, 1.08 V, sample 1, after a four-step gain change), so the span widened tenfold and the figure took 11 sign runs instead of 3. The span is +-200 uV, four sign runs.
 - **Whole check over its time with the extracted amplifier (open).** A conversion on the reduced extraction costs 24.7 s of CPU at tt and 26.7 s at ss_cold (``make benchmark``), and with eight runs at once a trim with its offset figure took 218 to 549 s in the first sign-off run of this design, so the 90 trims alone take over an hour of the 8 cores. In that run 15 trims finished in the first 15 minutes, so the whole check would have taken about two and a half hours, over CI's two. The plan's budget of 13 s a conversion rests on a looser truncation tolerance, which the plan allows only once no run stops. The runs now use a truncation tolerance of 5 (about 40 % less CPU on the schematic, 11 to 12 s a conversion at tt against 19 s), so the check finishes, at the price of more runs that stop and fail their bench (about 2 % of conversions, against a few per thousand). Both the stops and the time stay listed.
 
+- **First-stage headroom at ff_hot on the extraction (open).** The loops bench of the partial sign-off run gave 49.1 mV over VDSsat on the first stage's PMOS cascodes at ff_hot, against 50 mV, on the extracted amplifier with the new trim path (62.5 to 69.6 mV at the other corners). The schematic gave 51 mV there before; the cascode bias now also feeds the trim path's cascodes, and the extraction's wiring adds to the first-stage nodes. Not yet mended (listed).
+- **Rows without a figure in the partial sign-off run.** At the production truncation tolerance of 5, 31 of 90 trims, 14 of 30 drift runs, three of four gain runs, two of four ripple runs, the convert run at ss_hot and the transfer run stopped on a too small timestep. Each failed its bench, as it must; the rows are listed.
