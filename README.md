@@ -42,9 +42,9 @@ The sign-off run of this design did not finish in the session that made it, so t
 | gain error after trim | ≤ 0.5 % | stopped | 0.11 % | stopped | stopped | partial run, extracted (previous release: 0.03, 0.28, 0.39, 0.13 %) |
 | conversion, untrimmed | ≤ 8 LSB | 5 | 5 | stopped | 5 | partial run, extracted |
 | strobe period | 199 to 201 ns | 200 | 200 | stopped | 200 | partial run, extracted |
-| supply ripple | ≤ 1 LSB rms | 0 | 0.63 | 0.32 | 0 | previous release, at word 0 only |
+| supply ripple | ≤ 1 LSB rms | stopped | not finished | stopped | stopped | partial run, extracted (previous release, at word 0 only: 0, 0.63, 0.32, 0) |
 | rail step | ≤ 1 LSB | 0 | 0 | 0 | 0 | partial run, extracted |
-| power | ≤ 3.2 mW | 1.32 | | | | previous release (1.32 in a hand run with the wider bottom-plate switches) |
+| power | ≤ 3.2 mW | 1.32 | | | | partial run, extracted |
 | noise, estimate from .noise | ≤ 300 µV rms | 134 | 110 | 140 | 159 | partial run, extracted |
 | closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.67 | 1.62 | 1.09 (missed) | 1.89 | partial run, extracted |
 
