@@ -112,7 +112,8 @@ class Macro:
     """One corner and mismatch sample of the macro, converting inputs from an operating point.
 
     The header and cell netlist come from the sign-off tool where it runs the bench
-    ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); otherwise from the named corner and the block files.
+    ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); otherwise from the named corner, the amplifier's reduced
+    extraction (make extract) and the other blocks' files.
     Every run is benches/macro.sp with its own run.sp, in one folder, so the mismatch draw of
     a seed is the same in each.
     """
