@@ -17,7 +17,7 @@ xm_gnd BOT DB AVSS AVSS sg13_lv_nmos w={wgnd} l=0.13u $ full gate drive, so half
 * BOOTSTRAPPED SAMPLING SWITCH
 * The gate is lifted to VIN plus the stored AVDD while SAMPLE is high.
 * Gate to source and gate to drain stay within 1.53 V at ff_hot, under the kit's 1.65 V.
-.subckt dac_bootstrap VIN TOP SAMPLE SAMPLEB AVDD AVSS
+.subckt dac_bootstrap VIN TOP SAMPLE SAMPLEB SAMPLEN AVDD AVSS
 xc_boot CTOP CBOT cap_cmim w=16u l=16u $ 390 fF, ten times the gate node, so the gate sees 0.9 AVDD
 xm_chg_n CBOT SAMPLEB AVSS AVSS sg13_lv_nmos w=1u l=0.13u $ charges the bottom plate during hold, 150 ns available
 xm_chg_p CTOP GATE AVDD CTOP sg13_lv_pmos w=1u l=0.13u $ charges the top plate during hold, off once GATE is lifted
@@ -31,13 +31,17 @@ xm_in CBOT GATE VIN AVSS sg13_lv_nmos w=0.15u l=0.5u $ puts the capacitor bottom
 * BOTTOM-PLATE HOLD AT TURN-ON
 * At turn-on xm_on feeds the gate node from the capacitor before GATE opens xm_in. CBOT floated
 * down to -0.48 V at ff_hot, which put 1.76 V under SAMPLE on xm_z_n and forward-biased the
-* junctions on CBOT. xm_hold puts CBOT on VIN from the start of the track. Its gate has its own
-* inverter. The weak pull-up keeps xm_hold from lifting CTOP far over a gate still at ground
-* (1.53 V at ff_hot, 1.60 V when driven from SAMPLE), and the strong pull-down turns it off
-* before the switch opens, so that it adds little to the charge that turn-off draws from VIN.
+* junctions on CBOT. xm_hold puts CBOT on VIN from the start of the track. Its gate is a NOR of
+* SAMPLEN and SAMPLEB. It rises after SAMPLEB falls, through weak pull-ups, which keeps xm_hold
+* from lifting CTOP far over a gate still at ground (1.52 V at ff_hot, 1.60 V when driven from
+* SAMPLE). It falls with SAMPLEN, 3 ns before the switch opens. Turned off with SAMPLEB, xm_hold
+* was still on when xm_on dragged CBOT down at turn-off and when xm_chg_n pulled CBOT to AVSS, so
+* it drew charge out of VIN while the switch was closed (1.1 mV track error at ff_hot).
 xm_hold CBOT HOLD VIN AVSS sg13_lv_nmos w=1u l=0.13u $ carries the gate-node charge at turn-on
-xm_hold_n HOLD SAMPLEB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ fast fall at turn-off
-xm_hold_p HOLD SAMPLEB AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u $ slower rise at turn-on
+xm_hold_na HOLD SAMPLEN AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ early fall at turn-off
+xm_hold_nb HOLD SAMPLEB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ holds it off through the hold
+xm_hold_pa HOLDM SAMPLEN AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u $ in series, as weak as one 0.3 um device
+xm_hold_pb HOLD SAMPLEB HOLDM AVDD sg13_lv_pmos w=0.6u l=0.13u $ same
 
 xm_off_t GATE AVDD OFFMID AVSS sg13_lv_nmos w=2u l=0.13u $ cascode so that xm_off sees no more than AVDD
 xm_off OFFMID SAMPLEB AVSS AVSS sg13_lv_nmos w=2u l=0.13u $ discharges the gate within about 200 ps
@@ -62,8 +66,8 @@ xm_dly4_n SAMPLED SAMPLEB AVSS AVSS sg13_lv_nmos w=1u l=0.13u $ delayed SAMPLE f
 xm_dly4_p SAMPLED SAMPLEB AVDD AVDD sg13_lv_pmos w=2u l=0.13u $ same
 
 * SAMPLING SWITCHES
-xboot_p INP TOPP SAMPLED SAMPLEB AVDD AVSS dac_bootstrap
-xboot_n INN TOPN SAMPLED SAMPLEB AVDD AVSS dac_bootstrap
+xboot_p INP TOPP SAMPLED SAMPLEB SAMPLEN AVDD AVSS dac_bootstrap
+xboot_n INN TOPN SAMPLED SAMPLEB SAMPLEN AVDD AVSS dac_bootstrap
 
 * TOPP ARRAY
 * A bit is one instance with the area and perimeter of its 1.78 um unit squares (5.04 fF
