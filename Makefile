@@ -2,6 +2,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
+# Where the machine image puts OpenROAD-flow-scripts, unless the environment names it
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: setup logic layout extract main unit rtl-test signoff test benchmark crossings clean
 

@@ -3,11 +3,15 @@
 set -euo pipefail
 
 missing=()
-for tool in ngspice iverilog yosys signoff; do
+for tool in ngspice iverilog vvp yosys openroad signoff; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
     echo "setup: the machine lacks ${missing[*]}, which the project runs but cannot install" >&2
+    exit 1
+fi
+if [ ! -f "${FLOW_HOME:-}/Makefile" ]; then
+    echo "setup: FLOW_HOME does not name the flow folder of OpenROAD-flow-scripts" >&2
     exit 1
 fi
 
