@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 # Where the machine image puts OpenROAD-flow-scripts, unless the environment names it
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: setup logic layout extract main unit rtl-test signoff test benchmark crossings clean
+.PHONY: setup logic layout extract main unit rtl-test signoff test benchmark crossings model-records clean
 
 setup:
 	bash scripts/setup.sh
@@ -51,6 +51,10 @@ benchmark: setup logic extract
 # CROSSINGS OUTSIDE CI
 crossings: setup logic extract
 	$(PYTHON) scripts/crossings.py
+
+# MODEL RECORDS OUTSIDE CI
+model-records: setup extract
+	$(PYTHON) -m kirshunt.model records --corner tt --output doc/model_records.rst
 
 # TESTS
 unit:

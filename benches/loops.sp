@@ -238,6 +238,7 @@ foreach track 1 0
     let t = -1/(1 - 1/(2*(ip1*vx2 - vx1*ip2) + vx1 + ip2))
     let tdb = db(t)
     let tph = 180/pi*cph(t)
+    wrdata loop_track{$track}_dm{$dm}.txt tdb tph
     let ugf = 0
     let phu = 0
     let t100 = -999

@@ -69,6 +69,8 @@ set f3db = $&f3_mhz
 
 * NOISE, 1 KHZ TO 20 MHZ
 noise v(OUTP,OUTN) vshunt dec 40 1k 20Meg
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let uv = onoise_total/$gain0*1e6
 
