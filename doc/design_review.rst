@@ -150,7 +150,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R25
      - ff_hot, 0.82 V at the switch input: the pending text claimed 2.1 V on the sampling gate's oxide, which lies across the depletion layer while the channel is inverted; the real stresses are elsewhere, with CBOT dragged to -0.49 V at turn-on.
      - costs reliability margin
-     - A 1 um NMOS with its own skewed inverter holds CBOT on VIN from the start of the track, so CBOT no longer falls to -0.48 V at turn-on: 1.53 V worst gate-to-source or gate-to-drain at ff_hot (was 1.76 V on xm_z_n). The bootstrap stress bench holds these to the 1.65 V thin-oxide limit of the SG13G2 Process Specification (section 2.1) and prints gate to bulk, drain to source and forward junction voltages (0.69 V on xm_chg_p's source at turn-off, listed).
+     - A 1 um NMOS holds CBOT on VIN from the start of the track, so CBOT no longer falls to -0.48 V at turn-on. Its gate is a NOR of SAMPLEN and SAMPLEB with weak pull-ups, so it turns on after SAMPLEB falls and off 3 ns before the switch opens; turned off with SAMPLEB it drew charge out of VIN at turn-off (1.1 mV track error at ff_hot, see the design failures). 1.52 V worst gate-to-source or gate-to-drain at ff_hot (was 1.76 V on xm_z_n). The bootstrap stress bench holds these to the 1.65 V thin-oxide limit of the SG13G2 Process Specification (section 2.1) and prints gate to bulk, drain to source and forward junction voltages (0.69 V on xm_chg_p's source at turn-off, listed).
      - bench ``bootstrap_stress``, row ``bootstrap_oxide`` at ff_hot
    * - R26
      - tt, 150 mA, word changed inside one transient: from word 0 the trim mirror carried no current, so 0 to 1 was still 0.29 code short after 10 us.

@@ -106,14 +106,15 @@ The trim words are static pins. After a change of TRIM_OFS the trim current need
 | IBIAS | input | 10 uA into the pin |
 | VREF | input | 0.4 V DAC reference, from 50 Ohm or less |
 | VCM | input | 0.6 V common mode |
-| CLK, RST_N | input | 80 MHz clock, reset active low |
+| CLK | input | 80 MHz clock |
+| RST_N | input | reset, active low, released by a register on the rising edge of CLK |
 | TRIM_OFS[7:0] | input | bit 7 sources into the plus summing node, bits 6:0 give steps of about 100 uV at the shunt |
 | TRIM_GAIN[4:0] | input | 0.25 % steps, 16 nominal |
 | SIGN, MAG[7:0], VALID | output | code, sign-magnitude, and its strobe |
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/kirshunt.toml` (and `signoff/amp.toml` for the drawn amplifier) runs every check and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/kirshunt.toml` (and `signoff/amp.toml` for the drawn amplifier) runs every check and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The figures of this release were made with these versions:
 
@@ -123,6 +124,7 @@ The figures of this release were made with these versions:
 | ngspice | 45 |
 | Icarus Verilog | 13.0 |
 | Yosys | 0.69 |
+| OpenROAD | 26Q2 |
 | Magic | 8.3.629 |
 | KLayout | 0.30.8 |
 | signoff | 1.6c |
@@ -133,9 +135,11 @@ The figures of this release were made with these versions:
 |---|---|
 | spice/ | one subcircuit a block (divider, cmamp, amp, gainnet, dac, comparator), the co-simulated logic and the top level |
 | rtl/ | the SAR logic and its co-simulation wrapper |
+| model/ | the real-number model of the chain and its run with the SAR logic |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the SAR logic |
 | benches/ | plain ngspice benches of blocks and loops |
-| python/kirshunt/ | code scaling and reading, the trim procedure, the whole-macro benches and the main job |
-| scripts/ | set-up, the logic build, the gate-level netlist generator, the reduction of the extracted amplifier and the CPU table of a sign-off run |
+| python/kirshunt/ | code scaling and reading, the trim procedure, the whole-macro benches, the model, logic and flow benches and the main job |
+| scripts/ | set-up, the logic build, the gate-level netlist generator, the reduction of the extracted amplifier, the CPU table, results table and datasheet plots of a sign-off run |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
-| tests/ | unit tests of the product code, and the logic's Icarus testbench |
+| doc/ | datasheet, design review, design failures and model records |
+| tests/ | unit tests of the product code, the logic's Icarus testbenches, test inputs (cases/) and planted faults (faults/) |
