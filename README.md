@@ -23,32 +23,40 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-The sign-off run of this design did not finish in the session that made it, so this table mixes three sources, named in its last column. A partial run is the clean-clone `signoff run` of this design, stopped when the session ended, after its trims, drift runs, noise and part of the other whole-macro benches. Hand runs are single benches of this design, by `signoff sim` or by hand with the corner's header. "Previous release" marks a figure of the previous release's complete sign-off run, on the schematic amplifier, before this release's changes to the trim path, the bottom-plate switches and the bootstrap switch; those rows are not yet measured on this design. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row of the sign-off simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Whole-macro runs start from the state that continuous conversion leaves before a track, and a run that stops on a too small timestep fails its bench, so some runs give no figure. `signoff/pending` lists what is not met or not measured.
+The figures come from a `signoff run signoff/kirshunt.toml` of this design (the sign-off run below), made before CI on this machine, and from `signoff sim` runs of the model bench at each corner. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Model figures come from the real-number model. A run that stops on a too small timestep fails its bench and gives no figure. `signoff/pending` lists what is not met or not measured.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| offset after trim, 10 samples at 1.08, 1.2, 1.32 V | ≤ 200 µV | 173 µV worst of 21 (9 runs stopped) | 163 µV worst of 17 (13 stopped) | (ss_cold run) | 138 µV worst of 20 (9 stopped) | partial run, extracted |
-| trim settling after the slowest word changes (own row) | ≤ 5 µs | 4.01 | 3.41 | 4.62 | 4.52 | hand runs, extracted |
-| back-end ripple, inputs held (own row) | ≤ 0.25 LSB rms | 0 | 0.11 | 0 | 0 | hand runs, schematic back end |
-| bootstrap gate to source or drain (own row) | ≤ 1.65 V | | 1.26 | | 1.53 | hand runs, schematic DAC |
-| reduced against full extraction (own row) | ≤ 0.02 code | 0.0027 | 0.0003 | | | `signoff sim`, previous trim path's layout |
-| amplifier open-loop gain (`signoff/amp.toml`) | ≥ 80 dB | 88.0 | 88.6 | 84.5 | 84.9 | partial run, extracted |
-| amplifier loop phase margin | ≥ 60° | 60.2 | 60.7 | 63.4 | 61.2 | partial run, extracted |
-| CMFB loop phase margin | ≥ 45° | 58.0 | 60.7 | 64.8 | 56.4 | partial run, extracted |
-| divider loop phase margin | ≥ 45° | 62.5 | 61.8 | 62.1 | 65.0 | partial run, extracted |
-| loop gain at 100 Hz (own row) | ≥ 60 dB | 68.7 | 69.2 | 65.8 | 65.5 | partial run, extracted |
-| first-stage headroom (own row) | ≥ 50 mV | 68.3 | 62.5 | 69.6 | 49.1 (missed) | partial run, extracted |
-| offset drift, 10 samples | ≤ 4 mV | 0.6 mV worst of 5 (5 stopped) | 1.4 mV worst of 2 (8 stopped) | (ss_cold run) | 1.6 mV worst of 9 (1 stopped) | partial run, extracted |
-| gain error after trim | ≤ 0.5 % | stopped | 0.11 % | stopped | stopped | partial run, extracted (previous release: 0.03, 0.28, 0.39, 0.13 %) |
-| conversion, untrimmed | ≤ 8 LSB | 5 | 5 | stopped | 5 | partial run, extracted |
-| strobe period | 199 to 201 ns | 200 | 200 | stopped | 200 | partial run, extracted |
-| supply ripple | ≤ 1 LSB rms | stopped | not finished | stopped | stopped | partial run, extracted (previous release, at word 0 only: 0, 0.63, 0.32, 0) |
-| rail step | ≤ 1 LSB | 0 | 0 | 0 | 0 | partial run, extracted |
-| power | ≤ 3.2 mW | 1.32 | | | | partial run, extracted |
-| noise, estimate from .noise | ≤ 300 µV rms | 134 | 110 | 140 | 159 | partial run, extracted |
-| closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.67 | 1.62 | 1.09 (missed) | 1.89 | partial run, extracted |
+| offset after trim, 10 samples at 1.08, 1.2, 1.32 V | ≤ 200 µV | 166.6 µV worst of 18 (10 stopped) | 219.6 µV (missed, sample 6 at 1.08 V) worst of 21 (9 stopped) | (ss_cold run) | 162.5 µV worst of 16 (14 stopped) | sign-off run, extracted |
+| offset drift, 10 samples | ≤ 4 mV | 1.2 mV worst of 4 (6 stopped) | 1.4 mV worst of 8 (2 stopped) | (ss_cold run) | 1.0 mV worst of 5 (5 stopped) | sign-off run, extracted |
+| gain error after trim | ≤ 0.5 % | 0.24 % | stopped | stopped | search over its 12 conversions | sign-off run, extracted |
+| conversion, untrimmed | ≤ 8 LSB | 6 | stopped | 5 | 5 | sign-off run, extracted |
+| strobe period | 199 to 201 ns | 200 | stopped | 200 | 200 | sign-off run, extracted |
+| transfer after trim | ≤ 1 LSB | 1 | | | | sign-off run, extracted |
+| supply ripple | ≤ 1 LSB rms | not finished in 30 min | not finished | not finished | not finished | sign-off run, extracted |
+| rail step | ≤ 1 LSB | ≤ 1 | ≤ 1 | stopped | ≤ 1 | sign-off run, extracted |
+| power | ≤ 3.2 mW | 1.32 | | | | sign-off run, extracted |
+| noise, estimate from .noise | ≤ 300 µV rms | 134 | 110 | 140 | 159 | sign-off run, extracted |
+| closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.67 | 1.62 | 1.09 (missed) | 1.89 | sign-off run, extracted |
+| amplifier loop phase margin | ≥ 60° | 60.2 | 60.7 | 63.4 | 61.2 | sign-off run, extracted |
+| CMFB loop phase margin | ≥ 45° | 58.0 | 60.7 | 64.8 | 56.4 | sign-off run, extracted |
+| divider loop phase margin | ≥ 45° | 62.5 | 61.8 | 62.1 | 65.0 | sign-off run, extracted |
+| loop gain at 100 Hz (own row) | ≥ 60 dB | 68.7 | 69.2 | 65.8 | 65.5 | sign-off run, extracted |
+| first-stage headroom (own row) | ≥ 50 mV | 68.3 | 62.5 | 69.6 | 49.1 (missed) | sign-off run, extracted |
+| track settling (own row) | ≤ 0.8 mV | 0.27 | 0.27 | 0.40 | 0.33 | sign-off run, extracted |
+| sampling kick (own row) | ≤ 78 µV | 38.7 | 29.7 | 34.5 | 55.1 | sign-off run, extracted |
+| steady state (own row) | ≤ 0.1 code | 0.050 | 0.034 | 0.021 | 0.001 | sign-off run, extracted |
+| numerics against the reference (own row) | ≤ 0.1 code | 0.09 (1 stopped) | 0.25 (missed, 1 stopped) | | | sign-off run, extracted |
+| reduced against full extraction (own row) | ≤ 0.02 code | 0.002 | 0.049 (missed) | | | sign-off run, extracted |
+| bootstrap gate to source or drain (own row) | ≤ 1.65 V | | | | 1.52 | sign-off run, schematic DAC |
+| trim settling (own row) | ≤ 5 µs | 4.01 | 3.41 | 4.62 | 4.52 | sign-off run, extracted |
+| back-end ripple (own row) | ≤ 0.25 LSB rms | 0 | 0 | 0 | 0 | sign-off run, schematic back end |
+| model against transistors | ≤ 1 LSB | 0.24 | stopped | 0.12 | 0.08 | model bench, `signoff sim`, model and extracted |
+| model ENOB (stretch) | ≥ 6.5 bits | 7.62 | 7.85 | 7.53 | 7.42 | model bench, model |
+| logic bench and reset test | 0 | 0 and 0 | | | | sign-off run, RTL in Icarus |
+| OpenROAD flow: violations, setup and hold slack slow/fast | 0, ≥ 0 ns | 0; 1.50, 2.12, 0.44, 0.18 ns | | | | `signoff sim` of the flow bench |
 
-At tt with mismatch (10 samples, schematic, hand run of this design's trim path) the trim DAC's worst DNL is −0.63 step against −1 and its step 2.29 to 2.82 nA. The offset figures come from runs at a truncation tolerance of 5; the numerics row that holds that setting to its reference has not yet run on this design at that setting.
+At tt with mismatch (10 samples, schematic, hand run of this design's trim path) the trim DAC's worst DNL is −0.63 step against −1 and its step 2.29 to 2.82 nA. The offset figures come from runs at a truncation tolerance of 5, which the numerics row holds to its reference at tt but not at ss_cold on this design. The three planted faults of `signoff/kirshunt.toml` (feedback capacitors undersized, gain switches undersized, split MSB on the wrong side) were caught in the sign-off run. The datasheet is `doc/datasheet.rst`.
 
 ![amplifier layout](doc/amp_layout.png)
 
@@ -82,7 +90,7 @@ These are at XSPICE's own truncation tolerance, before the bootstrap hold and th
 
 ## Simulation cost
 
-The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic and because a looser step control waits on the runs that stop. In the partial sign-off run, at a truncation tolerance of 5 and eight runs at once, a trim with its offset figure took 11.4 runs and 307 s of ngspice CPU on average (the 58 trims that gave a figure); 31 of the 90 trims stopped on a too small timestep. At XSPICE's own tolerance a first run of the same check finished 15 trims in its first 15 minutes, which puts the whole check near two and a half hours. The table is made by `scripts/cpu_table.py` from the partial run's folders (wall time where a run stopped before printing its CPU).
+The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic and because a looser step control waits on the runs that stop. In the previous submission's partial sign-off run, at a truncation tolerance of 5 and eight runs at once, a trim with its offset figure took 11.4 runs and 307 s of ngspice CPU on average (the 58 trims that gave a figure); 31 of the 90 trims stopped on a too small timestep. At XSPICE's own tolerance a first run of the same check finished 15 trims in its first 15 minutes, which puts the whole check near two and a half hours. The table is made by `scripts/cpu_table.py` from the partial run's folders (wall time where a run stopped before printing its CPU).
 
 | bench | runs | s each | s in all | budget, s each |
 |---|---|---|---|---|
