@@ -17,6 +17,7 @@ import sys
 import numpy as np
 
 from . import code, macro, ngspice, trim
+from .benches import figure, say
 from .ngspice import ROOT, SimulationError
 
 MODEL_SOURCES = [ROOT / "model" / "kirshunt_model.sv", ROOT / "rtl" / "kirshunt_sar.sv",
@@ -34,14 +35,6 @@ ENOB_CONVERSIONS = 4096
 ENOB_FREQUENCY_HZ = 400e3
 SETTLE_CONVERSIONS = 16               # 3.2 us, over 30 time constants of the band limit
 MODEL_SEED = 1
-
-
-def say(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 # PARSING

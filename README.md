@@ -90,13 +90,36 @@ These are at XSPICE's own truncation tolerance, before the bootstrap hold and th
 
 ## Simulation cost
 
-The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic and because a looser step control waits on the runs that stop. In the previous submission's partial sign-off run, at a truncation tolerance of 5 and eight runs at once, a trim with its offset figure took 11.4 runs and 307 s of ngspice CPU on average (the 58 trims that gave a figure); 31 of the 90 trims stopped on a too small timestep. At XSPICE's own tolerance a first run of the same check finished 15 trims in its first 15 minutes, which puts the whole check near two and a half hours. The table is made by `scripts/cpu_table.py` from the partial run's folders (wall time where a run stopped before printing its CPU).
+The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic. The table is made by `scripts/cpu_table.py` from the folders of the sign-off run of this design named under Results (ngspice CPU where a bench prints it, wall time otherwise and where a run stopped before printing it). That run shared the eight cores with four model-bench runs and other work, so its wall times run high, and the supply-ripple runs were cut by the bench's 30-minute limit of that run. The model and flow benches are not in it: a model-bench run took about 15 minutes of CPU a corner, and the flow about 3.5 minutes on two cores.
 
-| bench | runs | s each | s in all | budget, s each |
+| bench | runs | s each | s in all | measured as |
 |---|---|---|---|---|
-| trim | 90 | 233 | 21,014 | 110 |
-
-The rest of the check did not run in that session.
+| trim | 90 | 235 | 21192 | CPU/wall |
+| drift | 30 | 230 | 6911 | CPU/wall |
+| startup_hazards | 4 | 806 | 3223 | wall |
+| ripple | 4 | 686 | 2745 | wall |
+| track | 4 | 651 | 2606 | wall |
+| gain | 4 | 379 | 1515 | CPU/wall |
+| railstep | 4 | 338 | 1350 | CPU/wall |
+| trimdac | 10 | 106 | 1060 | wall |
+| backend_ripple | 4 | 242 | 969 | wall |
+| first_valid | 6 | 154 | 923 | wall |
+| steady | 4 | 230 | 918 | CPU |
+| power | 1 | 755 | 755 | wall |
+| convert | 4 | 185 | 739 | CPU/wall |
+| loops | 4 | 169 | 675 | wall |
+| transfer | 1 | 664 | 664 | CPU |
+| numerics | 20 | 23 | 459 | CPU/wall |
+| startup | 4 | 47 | 189 | wall |
+| reduction | 2 | 83 | 166 | CPU |
+| bootstrap_stress | 1 | 109 | 109 | wall |
+| trim_settling | 4 | 24 | 97 | wall |
+| noise | 4 | 19 | 75 | wall |
+| logic | 1 | 8 | 8 | wall |
+| dac_match | 10 | 1 | 7 | wall |
+| divider_match | 10 | 0 | 3 | wall |
+| switches | 4 | 0 | 2 | wall |
+| all | 234 | | 47358 | |
 
 ## Conversion
 
