@@ -119,7 +119,7 @@ Extracted amplifier and the third review
 
 - **Bottom-plate hold drew charge out of the amplifier at turn-off (fixed).** The hold device that R25 added puts CBOT on VIN through the track. Its gate was an inverter of SAMPLEB, so it was still on when xm_on dragged CBOT down at turn-off and when xm_chg_n pulled CBOT to AVSS, and it drew charge out of VIN while the switch was still closed. The clean-clone sign-off run of the previous submission gave 1.10 mV of track error at ff_hot against 0.8 mV and 109 uV of sampling kick against 78 uV (0.36 mV and 23 uV before the hold). Its gate is now a NOR of SAMPLEN and SAMPLEB, so it turns off 3 ns before the switch opens and still turns on after SAMPLEB falls: 0.33 mV and 55 uV, with 1.52 V on the bootstrap oxide (track and bootstrap_stress benches, ff_hot, `signoff sim`, extracted amplifier). Tried first: the hold removed (0.34 mV, 62 uV, and the junction problem it mends comes back), 0.3 um wide (0.33 mV, 64 uV, 1.62 V on the oxide), xm_chg_n gated until the hold is off (0.74 mV, 88 uV), the same with a slower hold fall (1.3 to 2.2 mV), a faster hold fall (0.32 mV, 72 uV), and the gate driven from SAMPLEN alone (1.66 to 1.67 V on the oxide, over the 1.65 V limit).
 - **Offset after trim over the limit at ss_cold (open).** In the sign-off run of this design, ss_cold at 1.08 V, sample 6 gave 219.6 uV against 200 uV (187.5 uV at sample 5). The trim's searches know each transition within one word, so the residual can reach one word (100 uV) before the amplifier's own drift from 27 C to the corner. The gain-word vernier of the plan, which would halve that residual, is not built yet.
-- **Production tolerance against the reference at ss_cold (open).** With the new hold gate the numerics row gives 0.11 to 0.25 code at five of ten currents at ss_cold against 0.1 (0.09 worst at tt), and the reduced extraction differs from the full one by 0.049 code against 0.02 there. The previous design met both. The hold now turns off 3 ns before the switch opens and the transient it leaves on VIN is integrated differently at a truncation tolerance of 5; not yet traced.
+- **Production tolerance against the reference at ss_cold (open).** With the new hold gate the numerics row gives 0.11 to 0.25 code at five of ten currents at ss_cold against 0.1 (0.09 worst at tt), and the reduced extraction differs from the full one by 0.049 code against 0.02 there. The previous design met both. A suspect, not yet traced, is the transient that the hold now leaves on VIN 3 ns before the switch opens, which a truncation tolerance of 5 may integrate differently from the reference.
 - **Supply-ripple runs cut by time (fixed in the configuration).** With twelve simulations on eight cores no ripple run finished in the bench's 30 minutes, so the row got no figure. The ripple and model benches now have 90 minutes.
 - **First-stage headroom at ff_hot on the extraction (open).** The loops bench of the partial sign-off run gave 49.1 mV over VDSsat on the first stage's PMOS cascodes at ff_hot, against 50 mV, on the extracted amplifier with the new trim path (62.5 to 69.6 mV at the other corners). The schematic gave 51 mV there before; the cascode bias now also feeds the trim path's cascodes, and the extraction's wiring adds to the first-stage nodes. Not yet mended (listed).
 - **Rows without a figure in the partial sign-off run.** At the production truncation tolerance of 5, 31 of 90 trims, 14 of 30 drift runs, three of four gain runs, two of four ripple runs, the convert run at ss_hot and the transfer run stopped on a too small timestep. Each failed its bench, as it must; the rows are listed.
