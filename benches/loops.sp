@@ -52,12 +52,16 @@ idiv2inject 0 div2sinkg dc 0 ac 1
 
 * AMPLIFIER LOOPS, SUPPLIES AND REFERENCES
 vavdd AVDD 0 {vdd}
-vrail VRAIL 0 {vrail}
-vvcm VCM 0 0.6
-vvref VREF 0 0.4
+vrailsrc RAILSRC 0 {vrail}
+rrail RAILSRC VRAIL 10m
+vvcm VCMSRC 0 0.6
+rvcm VCMSRC VCM 1k
+vvref VREFSRC 0 0.4
+rvref VREFSRC VREF 50
 ibias AVDD IBIAS 10u
 
-* SHUNT AT 500 MA
+* SHUNT
+* The control section sets the shunt voltage for 0, 500 and 1000 mA.
 vshp VRAIL SHP 0
 vshunt SHP SHN 0.05
 
@@ -77,12 +81,16 @@ vset BSET 0 {vdd}
 xdac OUTP OUTN TOPP TOPN SAMPLE BSET 0 BSET 0 0 0 0 0 0 BSET 0 BSET 0 0 0 0 0 0 VREF AVDD 0 dac
 xcomparator TOPP TOPN CLK COMP AVDD 0 comparator
 
-* BOOTSTRAP GATES
-* The bootstrap capacitors float in DC, so the operating point leaves the sampling switches half on.
-* The switch gates are pinned through 1 kOhm to the tracking level (0.6 V plus 0.9 AVDD) or to 0 V.
-vgate BOOTG 0 {0.6 + 0.9*vdd}
-rgate_p BOOTG xdac.xboot_p.gate 1k
-rgate_n BOOTG xdac.xboot_n.gate 1k
+* BOOTSTRAP CHARGE
+* The bootstrap capacitors float in DC, so a source across each holds the charge that a track
+* leaves, 0.89 AVDD (0.88 to 0.90 AVDD over the corners in a transient of the DAC). The switch
+* gate then follows its input in AC, as it does in track. In hold the charge devices set the
+* capacitor and the series resistor is opened. It is 1 Ohm in track, since a milliohm stalled
+* the first operating point.
+vboot_p xdac.xboot_p.ctop boot_p {0.89*vdd}
+rboot_p boot_p xdac.xboot_p.cbot 1
+vboot_n xdac.xboot_n.ctop boot_n {0.89*vdd}
+rboot_n boot_n xdac.xboot_n.cbot 1
 
 * DM PROBES
 * The DM loop is broken at the amplifier outputs, the two sides driven in antiphase. The control
@@ -158,111 +166,144 @@ set headroom_mv = $&headroom
 * LOOP RUNS
 * Every crossing is the last 0 dB crossing of the loop gain found by meas, and its margin is the
 * phase there against the low-frequency phase. A measure that fails leaves its sentinel in place,
-* and its own printout is discarded so that only the figures below carry a name.
+* and its own printout is discarded so that only the figures below carry a name. The amplifier's
+* figures are the worst over 500, 0 and 1000 mA. The headroom, the divider loop and the curves
+* written to file are taken at 500 mA, the first.
 set pm_diff = 999
 set pm_cmfb = 999
+set pm_track = 999
 set loopgain = 999
 set ugf_track = 0
 set pm_divider = -999
 set sample_on = $&vdd_c
-let gate_level = 0.6 + 0.9*vdd_c
-set gate_on = $&gate_level
 
-foreach track 1 0
-  if $track = 1
-    alter vsample dc = $sample_on
-    alter vgate dc = $gate_on
-  else
-    alter vsample dc = 0
-    alter vgate dc = 0
+foreach current 500 0 1000
+  let shunt_v = $current*1e-4
+  alter vshunt dc = $&shunt_v
+  alter vsample dc = $sample_on
+  alter rboot_p = 1
+  alter rboot_n = 1
+  op
+  let vcm_here = (v(AOP) + v(AON))/2
+  let vdm_here = v(AOP) - v(AON)
+  echo "$current mA: output common mode $&vcm_here V, differential $&vdm_here V"
+  * At the ends of the range the output common mode sits up to 80 mV high (0.62 to 0.68 V over
+  * the corners), so the check there is wider. A NaN fails it.
+  let cm_window = 0.05
+  if $current <> 500
+    let cm_window = 0.1
   end
-  foreach dm 1 0
-    foreach inject 0 1
-      let vmag = (1 - $inject)*$dm
-      let imag = $inject*$dm
-      let cmag = (1 - $inject)*(1 - $dm)
-      let smag = $inject*(1 - $dm)
-      alter vprobe_p acmag = $&vmag
-      alter vprobe_n acmag = $&vmag
-      alter iprobe_p acmag = $&imag
-      alter iprobe_n acmag = $&imag
-      alter icross_p acmag = $&cmag
-      alter icross_n acmag = $&cmag
-      alter ishunt_p acmag = $&smag
-      alter ishunt_n acmag = $&smag
-      ac dec 40 10 2G
-      if $inject = 0
-        set vplot = $curplot
-      end
-    end
+  set cm_ok = 0
+  if abs(vcm_here - 0.6) <= cm_window
+    set cm_ok = 1
+  end
+  if $cm_ok = 0
+    echo "operating point failed at $current mA"
+    set ampok = 0
+  end
 
-    * DIVIDER LOOP
-    * The divider copies answer in every run, so the first run gives their loop.
-    if ($track = 1) & ($dm = 1)
-      let divv1 = {$vplot}.v(div1sinkgamp)
-      let divi1 = -{$vplot}.vdiv1break#branch
-      let divv2 = {$vplot}.v(div2sinkgamp)
-      let divi2 = -{$vplot}.vdiv2break#branch
-      let divloop = 1/(2*(divi1*divv2 - divv1*divi2) + divv1 + divi2) - 1
-      let divdb = db(divloop)
-      let divph = 180/pi*cph(divloop)
-      let divfc = 0
-      let divphc = 0
-      meas ac divfc when divdb=0 cross=last > /dev/null
-      meas ac divphc find divph when divdb=0 cross=last > /dev/null
-      let divdc = divdb[0]
-      let divpm = 180 + divphc - 360*floor((divph[0] + 180)/360)
-      echo "divider loop: dc gain $&divdc dB, crossing $&divfc Hz"
-      if (divfc > 0) & ($divok = 1)
-        set pm_divider = $&divpm
-      end
+  foreach track 1 0
+    if $track = 1
+      alter vsample dc = $sample_on
+      alter rboot_p = 1
+      alter rboot_n = 1
+    else
+      alter vsample dc = 0
+      alter rboot_p = 1e12
+      alter rboot_n = 1e12
     end
+    foreach dm 1 0
+      foreach inject 0 1
+        let vmag = (1 - $inject)*$dm
+        let imag = $inject*$dm
+        let cmag = (1 - $inject)*(1 - $dm)
+        let smag = $inject*(1 - $dm)
+        alter vprobe_p acmag = $&vmag
+        alter vprobe_n acmag = $&vmag
+        alter iprobe_p acmag = $&imag
+        alter iprobe_n acmag = $&imag
+        alter icross_p acmag = $&cmag
+        alter icross_n acmag = $&cmag
+        alter ishunt_p acmag = $&smag
+        alter ishunt_n acmag = $&smag
+        ac dec 40 10 2G
+        if $inject = 0
+          set vplot = $curplot
+        end
+      end
 
-    * AMPLIFIER LOOP
-    if $dm = 1
-      let vx1 = ({$vplot}.v(OUTP) - {$vplot}.v(OUTN))/2
-      let ip1 = ({$vplot}.i(vprobe_p) - {$vplot}.i(vprobe_n))/2
-      let vx2 = (v(OUTP) - v(OUTN))/2
-      let ip2 = (i(vprobe_p) - i(vprobe_n))/2
-    else
-      let vb1 = ({$vplot}.v(xamp.sensep) + {$vplot}.v(xamp.sensen))/2
-      let va1 = ({$vplot}.v(AOP) + {$vplot}.v(AON))/2
-      let vb2 = (v(xamp.sensep) + v(xamp.sensen))/2
-      let va2 = (v(AOP) + v(AON))/2
-      let rfeed = real(vb2[0] - va2[0])
-      let vx1 = vb1/rfeed
-      let ip1 = -((va1 - vb1)/rfeed + 1)/rfeed
-      let vx2 = vb2
-      let ip2 = (vb2 - va2)/rfeed
-    end
-    let t = -1/(1 - 1/(2*(ip1*vx2 - vx1*ip2) + vx1 + ip2))
-    let tdb = db(t)
-    let tph = 180/pi*cph(t)
-    wrdata loop_track{$track}_dm{$dm}.txt tdb tph
-    let ugf = 0
-    let phu = 0
-    let t100 = -999
-    meas ac ugf when tdb=0 cross=last > /dev/null
-    meas ac phu find tph when tdb=0 cross=last > /dev/null
-    meas ac t100 find tdb at=100 > /dev/null
-    let pm = 180 + phu - 360*floor((tph[0] + 180)/360)
-    if (ugf = 0) | ($ampok = 0)
-      let pm = -999
-    end
-    echo "case track $track dm $dm: crossing $&ugf Hz, margin $&pm deg, loop gain at 100 Hz $&t100 dB"
-    if $dm = 1
-      if pm < $pm_diff
-        set pm_diff = $&pm
+      * DIVIDER LOOP
+      * The divider copies carry their own 500 mA and answer in every run, so the first run gives
+      * their loop.
+      if ($current = 500) & ($track = 1) & ($dm = 1)
+        let divv1 = {$vplot}.v(div1sinkgamp)
+        let divi1 = -{$vplot}.vdiv1break#branch
+        let divv2 = {$vplot}.v(div2sinkgamp)
+        let divi2 = -{$vplot}.vdiv2break#branch
+        let divloop = 1/(2*(divi1*divv2 - divv1*divi2) + divv1 + divi2) - 1
+        let divdb = db(divloop)
+        let divph = 180/pi*cph(divloop)
+        let divfc = 0
+        let divphc = 0
+        meas ac divfc when divdb=0 cross=last > /dev/null
+        meas ac divphc find divph when divdb=0 cross=last > /dev/null
+        let divdc = divdb[0]
+        let divpm = 180 + divphc - 360*floor((divph[0] + 180)/360)
+        echo "divider loop: dc gain $&divdc dB, crossing $&divfc Hz"
+        if (divfc > 0) & ($divok = 1)
+          set pm_divider = $&divpm
+        end
       end
-      if t100 < $loopgain
-        set loopgain = $&t100
+
+      * AMPLIFIER LOOP
+      if $dm = 1
+        let vx1 = ({$vplot}.v(OUTP) - {$vplot}.v(OUTN))/2
+        let ip1 = ({$vplot}.i(vprobe_p) - {$vplot}.i(vprobe_n))/2
+        let vx2 = (v(OUTP) - v(OUTN))/2
+        let ip2 = (i(vprobe_p) - i(vprobe_n))/2
+      else
+        let vb1 = ({$vplot}.v(xamp.sensep) + {$vplot}.v(xamp.sensen))/2
+        let va1 = ({$vplot}.v(AOP) + {$vplot}.v(AON))/2
+        let vb2 = (v(xamp.sensep) + v(xamp.sensen))/2
+        let va2 = (v(AOP) + v(AON))/2
+        let rfeed = real(vb2[0] - va2[0])
+        let vx1 = vb1/rfeed
+        let ip1 = -((va1 - vb1)/rfeed + 1)/rfeed
+        let vx2 = vb2
+        let ip2 = (vb2 - va2)/rfeed
       end
-      if $track = 1
-        set ugf_track = $&ugf
+      let t = -1/(1 - 1/(2*(ip1*vx2 - vx1*ip2) + vx1 + ip2))
+      let tdb = db(t)
+      let tph = 180/pi*cph(t)
+      if $current = 500
+        wrdata loop_track{$track}_dm{$dm}.txt tdb tph
       end
-    else
-      if pm < $pm_cmfb
-        set pm_cmfb = $&pm
+      let ugf = 0
+      let phu = 0
+      let t100 = -999
+      meas ac ugf when tdb=0 cross=last > /dev/null
+      meas ac phu find tph when tdb=0 cross=last > /dev/null
+      meas ac t100 find tdb at=100 > /dev/null
+      let pm = 180 + phu - 360*floor((tph[0] + 180)/360)
+      if (ugf = 0) | ($ampok = 0)
+        let pm = -999
+      end
+      echo "case $current mA track $track dm $dm: crossing $&ugf Hz, margin $&pm deg, loop gain at 100 Hz $&t100 dB"
+      if $dm = 1
+        if pm < $pm_diff
+          set pm_diff = $&pm
+        end
+        if t100 < $loopgain
+          set loopgain = $&t100
+        end
+        if ($track = 1) & (pm < $pm_track)
+          set pm_track = $&pm
+          set ugf_track = $&ugf
+        end
+      else
+        if pm < $pm_cmfb
+          set pm_cmfb = $&pm
+        end
       end
     end
   end

@@ -20,6 +20,7 @@ Amplifier and gain network
 - **CMFB loop not measurable at the pins.** The CMFB senses the outputs directly, so a break there misses it. The sense gates hang on 45 Ohm rsil feeds where the loop bench injects.
 - **Differential loop crossing at 8 MHz.** Miller capacitors of 0.6 pF were too large. At 0.26 pF the crossing is 23 to 29 MHz.
 - **Loop gain of 32 dB.** DIBL in 1 um long NMOS. The input pair is 2 um long and every NMOS bias unit too, so the mirror ratios hold (36 dB).
+- **Phase margin under 60 degrees with the switches tracking (fixed).** The loops bench pinned each sampling-switch gate through 1 kOhm to a fixed level, which in AC holds the gate near ground where in track it follows its input through the bootstrap capacitor, and it took 500 mA alone. With each capacitor's charge held by a source across it and the worst of 0, 500 and 1000 mA, the 4.5 kOhm nulling resistors left 59.8 degrees at tt and 58.8 at ss_cold on the reduced extraction (loops bench, hand runs of its deck), and the full extraction reads 0.7 to 0.9 degrees lower. The zero sat too far above the second pole for a 25 to 29 MHz crossing with the arrays on. The nulling resistors are now 7.6 kOhm, each 20-segment rsil run 560 um long instead of 330 um: 62.1 to 65.4 degrees on the reduced extraction (``signoff sim`` of the loops bench) and 61.2 to 64.5 on the full one (hand runs of the same deck), with 16.5 to 22.9 dB of gain margin at 500 mA. Tried first, with the resistor lengths scaled in the reduced extraction: 6.5 kOhm gave 61.6 degrees at ss_cold and 500 mA, too little once the full extraction's 0.9 degrees come off, and 8.7 kOhm gave 64.1 with about 1 dB less gain margin than 7.6 kOhm.
 - **Trim DAC leakage.** Thin-oxide NMOS leak about 4 nA at ff and 85 C with VGS = 0, more than a 2.5 nA step. The trim sinks are sg13_hv NMOS and the steering switches park the current on VCM.
 - **Trim step 14 % high.** DIBL in the first reference mirror. Its PMOS diode has 11 units instead of 10.
 

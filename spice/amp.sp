@@ -43,9 +43,9 @@ xm_sink_p OUTP IBIAS AVSS AVSS sg13_lv_nmos w=1u l=2u m=24 $ 60 uA, slews 1.3 pF
 xm_sink_n OUTN IBIAS AVSS AVSS sg13_lv_nmos w=1u l=2u m=24
 
 * MILLER COMPENSATION
-xr_z_p GP ZP AVSS rsil w=0.5u l=330u $ 4.5 kOhm
-xc_c_p ZP OUTP cap_cmim w=12u l=12u $ 0.23 pF, crossing 25 to 35 MHz with the arrays on
-xr_z_n GN ZN AVSS rsil w=0.5u l=330u
+xr_z_p GP ZP AVSS rsil w=0.5u l=560u $ 7.6 kOhm, puts the zero near the second pole with the arrays on
+xc_c_p ZP OUTP cap_cmim w=12u l=12u $ 0.23 pF, crossing 21 to 30 MHz with the arrays on
+xr_z_n GN ZN AVSS rsil w=0.5u l=560u
 xc_c_n ZN OUTN cap_cmim w=12u l=12u
 
 * COMMON-MODE FEEDBACK
