@@ -47,16 +47,16 @@ cycle (12.5 ns)             action
 15                          bottom plates return to the sampling pattern
 ==========================  =============================================================================================
 
-Reset holds the sampling switches open with the bottom plates in the sampling pattern, so the bootstrap capacitors charge. The first falling edge after RST_N rises starts a full track, and the first VALID, 187.5 ns after that edge, carries a good code. The logic's share of each half cycle after a falling edge is 2.5 ns in the flow's constraints; the split of the rest between DAC settling and the comparator is not yet budgeted.
+Reset holds the sampling switches open with the bottom plates in the sampling pattern, so the bootstrap capacitors charge. The first falling edge after RST_N rises starts a full track, and the first VALID, 187.5 ns after that edge, carries a good code. This holds only once the front end has settled after power-up, up to 3.5 µs after the later of AVDD and the rail reaches 90 % (3.45 µs at ss_hot, the worst corner of the start-up bench, ``signoff sim``, extracted amplifier), and codes converted sooner are not valid, whenever RST_N is released. The logic's share of each half cycle after a falling edge is 2.5 ns in the flow's constraints; the split of the rest between DAC settling and the comparator is not yet budgeted.
 
 Trim procedure
 --------------
 
 The trim is made once, at 27 °C and a 3.3 V rail, with only two currents, 150 and 850 mA, each of which falls exactly on a code transition.
 
-1. Start at gain word 16. For each current, search the offset word that puts the current on its transition, reading codes from the converter.
-2. The offset word is the mean of the two words, and the gain error is their difference times 100 µV over 70 mV, about 0.14 % a word.
-3. Set the nearest gain word and, if it moved by four steps or more, search once more.
+1. Start at gain word 16. For each current, search the offset word that puts the current on its transition, reading codes from the converter. Each search returns the first word past its transition.
+2. The offset word is the mean of the two search words less half a word, rounded up at a half. The gain error is the difference of the two words times the offset step over 70 mV, about 0.14 % a word. The offset step is 100 µV, or, where the two searches moved the code by eight codes or more from word 0, that travel times 200 µV over the words moved.
+3. Set the nearest gain word. A second search of both currents follows only when the gain word moved by more than four steps, and the offset word is then taken from its two words.
 
 A trim takes 6 to 12 conversions. After a change of TRIM_OFS no code is read for 5 µs, the settling of the trim current to 0.05 code. The residual offset is up to one offset word, and the residual gain error up to one gain step.
 
@@ -287,6 +287,6 @@ Offset after trim over the ten mismatch samples at each supply and corner, with 
 
 .. image:: amp_layout.png
 
-The amplifier core, 167.7 x 324.9 um, drawn by ``layout/amp.py``.
+The amplifier core, 167.7 x 336.4 um, drawn by ``layout/amp.py``.
 
 The noise density and loop-gain plots are not drawn yet. The noise and loops benches write their curves only since this release, after the sign-off run above, so the script draws them from the next run.

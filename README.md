@@ -60,7 +60,7 @@ At tt with mismatch (10 samples, schematic, hand run of this design's trim path)
 
 ![amplifier layout](doc/amp_layout.png)
 
-The amplifier core is 167.7 × 324.9 µm, drawn by `make layout` (`layout/amp.py`); the picture is made from its GDS by `scripts/layout_png.py`. The whole-macro rows simulate its reduced extraction: `make extract` runs `signoff extract` and `scripts/reduce_extracted.py`, which merges parallel fingers into one device with its finger count, drops only the devices whose terminals all sit on the supplies and keeps every capacitor and resistor (521 transistors to 122). The `reduction` bench holds it to the full extraction.
+The amplifier core is 167.7 × 336.4 µm, drawn by `make layout` (`layout/amp.py`); the picture is made from its GDS by `scripts/layout_png.py`. The whole-macro rows simulate its reduced extraction: `make extract` runs `signoff extract` and `scripts/reduce_extracted.py`, which merges parallel fingers into one device with its finger count, drops only the devices whose terminals all sit on the supplies and keeps every capacitor and resistor (521 transistors to 122). The `reduction` bench holds it to the full extraction.
 
 ![codes at tt](doc/main_tt_codes.png)
 
@@ -125,7 +125,7 @@ The plan's budget (its section on the simulation budget) counts 13 s a conversio
 
 A conversion takes 16 cycles of the 80 MHz clock. The top plates track the amplifier for five cycles and are sampled on the falling edge of cycle 4. Nine decisions follow, one a cycle, on the rising edges of cycles 5 to 13, and the first is the sign. The comparator clock passes a kit clock-gate cell that the logic enables for these nine cycles only, so the comparator rests in reset while the top plates track and open. SIGN and MAG change on the falling edge of cycle 14, when VALID rises for one cycle.
 
-Reset holds the sampling switches open with the bottom plates in the sampling pattern, so the bootstrap capacitors charge. The first falling edge after RST_N rises starts a full five-cycle track, and the first VALID, 187.5 ns after that edge, carries a good code.
+Reset holds the sampling switches open with the bottom plates in the sampling pattern, so the bootstrap capacitors charge. The first falling edge after RST_N rises starts a full five-cycle track, and the first VALID, 187.5 ns after that edge, carries a good code. This holds only once the front end has settled after power-up, up to 3.5 µs after the later of AVDD and the rail reaches 90 % (3.45 µs at ss_hot, the worst corner of the `startup` bench, `signoff sim`, extracted amplifier), and codes converted sooner are not valid, whenever RST_N is released.
 
 The trim words are static pins. After a change of TRIM_OFS the trim current needs up to 5 µs to settle to 0.05 code (the `trim_settling` bench, 4.6 µs worst on the extracted amplifier at ss_hot), so the trim procedure reads no code sooner than 5 µs after it changes a word.
 
