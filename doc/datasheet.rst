@@ -63,7 +63,7 @@ A trim takes 6 to 12 conversions. After a change of TRIM_OFS no code is read for
 Results
 -------
 
-The figures are from a sign-off run of this design made before CI (`signoff run`), with the amplifier extracted, and from `signoff sim` runs of the model and flow benches. A run that stopped on a too small timestep gives no figure, and rows not met are marked missed.
+The figures are from the clean-clone CI run of this design (``make test`` on commit 266472f), which runs ``signoff run`` on every configuration, with the amplifier extracted. A run that stopped on a too small timestep gives no figure, and rows not met are marked missed. On the full extraction, in hand runs of the loops deck, the amplifier's phase margin is 61.8, 61.2, 64.5 and 64.1 degrees at tt, ss_cold, ss_hot and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -77,205 +77,219 @@ The figures are from a sign-off run of this design made before CI (`signoff run`
      - source
    * - offset after trim, 10 samples at 1.08, 1.2, 1.32 V
      - ≤ 200 µV
-     - 166.6 µV worst of 18 (10 stopped)
-     - 219.6 µV (missed, sample 6 at 1.08 V) worst of 21 (9 stopped)
+     - 162.5 µV worst of 20 (8 stopped, 2 over 12 conversions)
+     - 207.8 µV (missed, sample 3 at 1.08 V) worst of 20 (10 stopped)
      - (ss_cold run)
-     - 162.5 µV worst of 16 (14 stopped)
-     - sign-off run, extracted
+     - 112.5 µV worst of 21 (7 stopped, 2 over 12 conversions)
+     - CI run, extracted
    * - offset drift, 10 samples
      - ≤ 4 mV
-     - 1.2 mV worst of 4 (6 stopped)
-     - 1.4 mV worst of 8 (2 stopped)
+     - 0.4 mV worst of 3 (7 stopped)
+     - 1.4 mV worst of 5 (5 stopped)
      - (ss_cold run)
-     - 1.0 mV worst of 5 (5 stopped)
-     - sign-off run, extracted
+     - 0.8 mV worst of 4 (4 stopped, 2 over 12 conversions)
+     - CI run, extracted
    * - gain error after trim
      - ≤ 0.5 %
-     - 0.24 %
+     - 0.27 %
      - stopped
-     - stopped
+     - 0.47 %
      - search over its 12 conversions
-     - sign-off run, extracted
+     - CI run, extracted
    * - conversion, untrimmed
      - ≤ 8 LSB
      - 6
+     - 5
+     - 5
      - stopped
-     - 5
-     - 5
-     - sign-off run, extracted
+     - CI run, extracted
    * - strobe period
      - 199 to 201 ns
      - 200
+     - 200
+     - 200
      - stopped
-     - 200
-     - 200
-     - sign-off run, extracted
+     - CI run, extracted
    * - transfer after trim
      - ≤ 1 LSB
      - 1
      -  
      -  
      -  
-     - sign-off run, extracted
+     - CI run, extracted
    * - supply ripple
      - ≤ 1 LSB rms
-     - not finished in 30 min
-     - not finished
-     - not finished
-     - not finished
-     - sign-off run, extracted
+     - stopped
+     - stopped
+     - stopped
+     - trim over its 12 conversions
+     - CI run, extracted
    * - rail step
      - ≤ 1 LSB
-     - ≤ 1
-     - ≤ 1
+     - 0
      - stopped
-     - ≤ 1
-     - sign-off run, extracted
+     - 0
+     - stopped
+     - CI run, extracted
    * - power
      - ≤ 3.2 mW
      - 1.32
      -  
      -  
      -  
-     - sign-off run, extracted
+     - CI run, extracted
    * - noise, estimate from .noise
      - ≤ 300 µV rms
      - 134
      - 110
-     - 140
-     - 159
-     - sign-off run, extracted
+     - 139
+     - 158
+     - CI run, extracted
    * - closed-loop band limit (own row)
      - 1.2 to 1.9 MHz
      - 1.67
      - 1.62
      - 1.09 (missed)
      - 1.89
-     - sign-off run, extracted
-   * - amplifier loop phase margin
+     - CI run, extracted
+   * - amplifier loop phase margin, worst of 0, 500, 1000 mA
      - ≥ 60°
-     - 60.2
-     - 60.7
-     - 63.4
-     - 61.2
-     - sign-off run, extracted
+     - 62.6
+     - 62.1
+     - 65.4
+     - 64.8
+     - CI run, extracted
+   * - the same on the reduced extraction (own row)
+     - ≥ 61°
+     - 62.6
+     - 62.1
+     - 65.4
+     - 64.8
+     - CI run, extracted
    * - CMFB loop phase margin
      - ≥ 45°
-     - 58.0
-     - 60.7
-     - 64.8
-     - 56.4
-     - sign-off run, extracted
+     - 53.2
+     - 54.2
+     - 60.3
+     - 54.2
+     - CI run, extracted
    * - divider loop phase margin
      - ≥ 45°
      - 62.5
      - 61.8
      - 62.1
      - 65.0
-     - sign-off run, extracted
+     - CI run, extracted
    * - loop gain at 100 Hz (own row)
      - ≥ 60 dB
-     - 68.7
-     - 69.2
-     - 65.8
-     - 65.5
-     - sign-off run, extracted
+     - 68.0
+     - 66.3
+     - 61.1
+     - 65.2
+     - CI run, extracted
    * - first-stage headroom (own row)
      - ≥ 50 mV
      - 68.3
      - 62.5
      - 69.6
      - 49.1 (missed)
-     - sign-off run, extracted
+     - CI run, extracted
+   * - start-up from the later supply at 90 %
+     - ≤ 10 µs
+     - 1.78
+     - 1.59
+     - 3.45
+     - 1.81
+     - CI run, extracted
    * - track settling (own row)
      - ≤ 0.8 mV
-     - 0.27
-     - 0.27
+     - 0.32
+     - 0.28
+     - 0.44
      - 0.40
-     - 0.33
-     - sign-off run, extracted
+     - CI run, extracted
    * - sampling kick (own row)
      - ≤ 78 µV
-     - 38.7
-     - 29.7
-     - 34.5
-     - 55.1
-     - sign-off run, extracted
+     - 39.8
+     - 29.1
+     - 35.8
+     - 59.6
+     - CI run, extracted
    * - steady state (own row)
      - ≤ 0.1 code
-     - 0.050
+     - stopped
      - 0.034
-     - 0.021
+     - 0.022
      - 0.001
-     - sign-off run, extracted
+     - CI run, extracted
    * - numerics against the reference (own row)
      - ≤ 0.1 code
-     - 0.09 (1 stopped)
-     - 0.25 (missed, 1 stopped)
+     - 0.086
+     - 0.26 (missed)
      -  
      -  
-     - sign-off run, extracted
+     - CI run, extracted
    * - reduced against full extraction (own row)
      - ≤ 0.02 code
      - 0.002
-     - 0.049 (missed)
+     - 0.055 (missed)
      -  
      -  
-     - sign-off run, extracted
+     - CI run, extracted
    * - bootstrap gate to source or drain (own row)
      - ≤ 1.65 V
      -  
      -  
      -  
      - 1.52
-     - sign-off run, schematic DAC
+     - CI run, schematic DAC
    * - trim settling (own row)
      - ≤ 5 µs
      - 4.01
      - 3.41
      - 4.62
      - 4.52
-     - sign-off run, extracted
+     - CI run, extracted
    * - back-end ripple (own row)
      - ≤ 0.25 LSB rms
      - 0
      - 0
      - 0
      - 0
-     - sign-off run, schematic back end
+     - CI run, schematic back end
    * - model against transistors
      - ≤ 1 LSB
      - 0.24
      - stopped
-     - 0.12
      - 0.08
-     - model bench, ``signoff sim``, model and extracted
+     - 0.08
+     - CI run, model and extracted
    * - model ENOB (stretch)
      - ≥ 6.5 bits
      - 7.62
      - 7.85
-     - 7.53
+     - 7.52
      - 7.42
-     - model bench, model
+     - CI run, model
    * - logic bench and reset test
      - 0
      - 0 and 0
      -  
      -  
      -  
-     - sign-off run, RTL in Icarus
+     - CI run, RTL in Icarus
    * - OpenROAD flow: violations, setup and hold slack slow/fast
      - 0, ≥ 0 ns
      - 0; 1.50, 2.12, 0.44, 0.18 ns
      -  
      -  
      -  
-     - ``signoff sim`` of the flow bench
+     - CI run, flow bench
 
 Plots
 -----
 
-The plots are drawn by ``scripts/datasheet_plots.py`` from the folders of the sign-off run named above.
+The plots are drawn by ``scripts/datasheet_plots.py`` from the folders of the CI run named above.
 
 .. image:: datasheet_transfer.png
 
@@ -285,8 +299,14 @@ Trimmed transfer at tt (transfer bench, a trim and 17 conversions, extracted amp
 
 Offset after trim over the ten mismatch samples at each supply and corner, with the stopped runs marked (trim bench, extracted amplifier).
 
+.. image:: datasheet_noise.png
+
+Noise density referred to the shunt while tracking (noise bench, estimate from .noise, extracted amplifier).
+
+.. image:: datasheet_loops.png
+
+Differential and common-mode loop gains of the amplifier while tracking, at 500 mA (loops bench, extracted amplifier).
+
 .. image:: amp_layout.png
 
 The amplifier core, 167.7 x 336.4 um, drawn by ``layout/amp.py``.
-
-The noise density and loop-gain plots are not drawn yet. The noise and loops benches write their curves only since this release, after the sign-off run above, so the script draws them from the next run.

@@ -23,40 +23,42 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-The figures come from a `signoff run signoff/kirshunt.toml` of this design (the sign-off run below), made before CI on this machine, and from `signoff sim` runs of the model bench at each corner. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Model figures come from the real-number model. A run that stops on a too small timestep fails its bench and gives no figure. `signoff/pending` lists what is not met or not measured.
+The figures come from the clean-clone CI run of this design (`make test` on commit 266472f, 114 minutes on eight cores), which runs `signoff run` on every configuration. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Model figures come from the real-number model. A run that stops on a too small timestep fails its bench and gives no figure. `signoff/pending` lists what is not met or not measured.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| offset after trim, 10 samples at 1.08, 1.2, 1.32 V | ≤ 200 µV | 166.6 µV worst of 18 (10 stopped) | 219.6 µV (missed, sample 6 at 1.08 V) worst of 21 (9 stopped) | (ss_cold run) | 162.5 µV worst of 16 (14 stopped) | sign-off run, extracted |
-| offset drift, 10 samples | ≤ 4 mV | 1.2 mV worst of 4 (6 stopped) | 1.4 mV worst of 8 (2 stopped) | (ss_cold run) | 1.0 mV worst of 5 (5 stopped) | sign-off run, extracted |
-| gain error after trim | ≤ 0.5 % | 0.24 % | stopped | stopped | search over its 12 conversions | sign-off run, extracted |
-| conversion, untrimmed | ≤ 8 LSB | 6 | stopped | 5 | 5 | sign-off run, extracted |
-| strobe period | 199 to 201 ns | 200 | stopped | 200 | 200 | sign-off run, extracted |
-| transfer after trim | ≤ 1 LSB | 1 | | | | sign-off run, extracted |
-| supply ripple | ≤ 1 LSB rms | not finished in 30 min | not finished | not finished | not finished | sign-off run, extracted |
-| rail step | ≤ 1 LSB | ≤ 1 | ≤ 1 | stopped | ≤ 1 | sign-off run, extracted |
-| power | ≤ 3.2 mW | 1.32 | | | | sign-off run, extracted |
-| noise, estimate from .noise | ≤ 300 µV rms | 134 | 110 | 140 | 159 | sign-off run, extracted |
-| closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.67 | 1.62 | 1.09 (missed) | 1.89 | sign-off run, extracted |
-| amplifier loop phase margin | ≥ 60° | 60.2 | 60.7 | 63.4 | 61.2 | sign-off run, extracted |
-| CMFB loop phase margin | ≥ 45° | 58.0 | 60.7 | 64.8 | 56.4 | sign-off run, extracted |
-| divider loop phase margin | ≥ 45° | 62.5 | 61.8 | 62.1 | 65.0 | sign-off run, extracted |
-| loop gain at 100 Hz (own row) | ≥ 60 dB | 68.7 | 69.2 | 65.8 | 65.5 | sign-off run, extracted |
-| first-stage headroom (own row) | ≥ 50 mV | 68.3 | 62.5 | 69.6 | 49.1 (missed) | sign-off run, extracted |
-| track settling (own row) | ≤ 0.8 mV | 0.27 | 0.27 | 0.40 | 0.33 | sign-off run, extracted |
-| sampling kick (own row) | ≤ 78 µV | 38.7 | 29.7 | 34.5 | 55.1 | sign-off run, extracted |
-| steady state (own row) | ≤ 0.1 code | 0.050 | 0.034 | 0.021 | 0.001 | sign-off run, extracted |
-| numerics against the reference (own row) | ≤ 0.1 code | 0.09 (1 stopped) | 0.25 (missed, 1 stopped) | | | sign-off run, extracted |
-| reduced against full extraction (own row) | ≤ 0.02 code | 0.002 | 0.049 (missed) | | | sign-off run, extracted |
-| bootstrap gate to source or drain (own row) | ≤ 1.65 V | | | | 1.52 | sign-off run, schematic DAC |
-| trim settling (own row) | ≤ 5 µs | 4.01 | 3.41 | 4.62 | 4.52 | sign-off run, extracted |
-| back-end ripple (own row) | ≤ 0.25 LSB rms | 0 | 0 | 0 | 0 | sign-off run, schematic back end |
-| model against transistors | ≤ 1 LSB | 0.24 | stopped | 0.12 | 0.08 | model bench, `signoff sim`, model and extracted |
-| model ENOB (stretch) | ≥ 6.5 bits | 7.62 | 7.85 | 7.53 | 7.42 | model bench, model |
-| logic bench and reset test | 0 | 0 and 0 | | | | sign-off run, RTL in Icarus |
-| OpenROAD flow: violations, setup and hold slack slow/fast | 0, ≥ 0 ns | 0; 1.50, 2.12, 0.44, 0.18 ns | | | | `signoff sim` of the flow bench |
+| offset after trim, 10 samples at 1.08, 1.2, 1.32 V | ≤ 200 µV | 162.5 µV worst of 20 (8 stopped, 2 over 12 conversions) | 207.8 µV (missed, sample 3 at 1.08 V) worst of 20 (10 stopped) | (ss_cold run) | 112.5 µV worst of 21 (7 stopped, 2 over 12 conversions) | CI run, extracted |
+| offset drift, 10 samples | ≤ 4 mV | 0.4 mV worst of 3 (7 stopped) | 1.4 mV worst of 5 (5 stopped) | (ss_cold run) | 0.8 mV worst of 4 (4 stopped, 2 over 12 conversions) | CI run, extracted |
+| gain error after trim | ≤ 0.5 % | 0.27 % | stopped | 0.47 % | search over its 12 conversions | CI run, extracted |
+| conversion, untrimmed | ≤ 8 LSB | 6 | 5 | 5 | stopped | CI run, extracted |
+| strobe period | 199 to 201 ns | 200 | 200 | 200 | stopped | CI run, extracted |
+| transfer after trim | ≤ 1 LSB | 1 |  |  |  | CI run, extracted |
+| supply ripple | ≤ 1 LSB rms | stopped | stopped | stopped | trim over its 12 conversions | CI run, extracted |
+| rail step | ≤ 1 LSB | 0 | stopped | 0 | stopped | CI run, extracted |
+| power | ≤ 3.2 mW | 1.32 |  |  |  | CI run, extracted |
+| noise, estimate from .noise | ≤ 300 µV rms | 134 | 110 | 139 | 158 | CI run, extracted |
+| closed-loop band limit (own row) | 1.2 to 1.9 MHz | 1.67 | 1.62 | 1.09 (missed) | 1.89 | CI run, extracted |
+| amplifier loop phase margin, worst of 0, 500, 1000 mA | ≥ 60° | 62.6 | 62.1 | 65.4 | 64.8 | CI run, extracted |
+| the same on the reduced extraction (own row) | ≥ 61° | 62.6 | 62.1 | 65.4 | 64.8 | CI run, extracted |
+| CMFB loop phase margin | ≥ 45° | 53.2 | 54.2 | 60.3 | 54.2 | CI run, extracted |
+| divider loop phase margin | ≥ 45° | 62.5 | 61.8 | 62.1 | 65.0 | CI run, extracted |
+| loop gain at 100 Hz (own row) | ≥ 60 dB | 68.0 | 66.3 | 61.1 | 65.2 | CI run, extracted |
+| first-stage headroom (own row) | ≥ 50 mV | 68.3 | 62.5 | 69.6 | 49.1 (missed) | CI run, extracted |
+| start-up from the later supply at 90 % | ≤ 10 µs | 1.78 | 1.59 | 3.45 | 1.81 | CI run, extracted |
+| track settling (own row) | ≤ 0.8 mV | 0.32 | 0.28 | 0.44 | 0.40 | CI run, extracted |
+| sampling kick (own row) | ≤ 78 µV | 39.8 | 29.1 | 35.8 | 59.6 | CI run, extracted |
+| steady state (own row) | ≤ 0.1 code | stopped | 0.034 | 0.022 | 0.001 | CI run, extracted |
+| numerics against the reference (own row) | ≤ 0.1 code | 0.086 | 0.26 (missed) |  |  | CI run, extracted |
+| reduced against full extraction (own row) | ≤ 0.02 code | 0.002 | 0.055 (missed) |  |  | CI run, extracted |
+| bootstrap gate to source or drain (own row) | ≤ 1.65 V |  |  |  | 1.52 | CI run, schematic DAC |
+| trim settling (own row) | ≤ 5 µs | 4.01 | 3.41 | 4.62 | 4.52 | CI run, extracted |
+| back-end ripple (own row) | ≤ 0.25 LSB rms | 0 | 0 | 0 | 0 | CI run, schematic back end |
+| model against transistors | ≤ 1 LSB | 0.24 | stopped | 0.08 | 0.08 | CI run, model and extracted |
+| model ENOB (stretch) | ≥ 6.5 bits | 7.62 | 7.85 | 7.52 | 7.42 | CI run, model |
+| logic bench and reset test | 0 | 0 and 0 |  |  |  | CI run, RTL in Icarus |
+| OpenROAD flow: violations, setup and hold slack slow/fast | 0, ≥ 0 ns | 0; 1.50, 2.12, 0.44, 0.18 ns |  |  |  | CI run, flow bench |
 
-At tt with mismatch (10 samples, schematic, hand run of this design's trim path) the trim DAC's worst DNL is −0.63 step against −1 and its step 2.29 to 2.82 nA. The offset figures come from runs at a truncation tolerance of 5, which the numerics row holds to its reference at tt but not at ss_cold on this design. The three planted faults of `signoff/kirshunt.toml` (feedback capacitors undersized, gain switches undersized, split MSB on the wrong side) were caught in the sign-off run. The datasheet is `doc/datasheet.rst`.
+At tt with mismatch (10 samples, schematic, hand run of this design's trim path) the trim DAC's worst DNL is −0.63 step against −1 and its step 2.29 to 2.82 nA. The offset figures come from runs at a truncation tolerance of 5, which the numerics row holds to its reference at tt but not at ss_cold on this design. The three planted faults of `signoff/kirshunt.toml` (feedback capacitors undersized, gain switches undersized, split MSB on the wrong side) were caught in that run. The phase margins on the full extraction, from hand runs of the loops deck with it in place of the reduced one, are 61.8, 61.2, 64.5 and 64.1° at tt, ss_cold, ss_hot and ff_hot, with 16.5 to 22.9 dB of gain margin. The datasheet is `doc/datasheet.rst`.
 
 ![amplifier layout](doc/amp_layout.png)
 
@@ -90,36 +92,38 @@ These are at XSPICE's own truncation tolerance, before the bootstrap hold and th
 
 ## Simulation cost
 
-The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic. The table is made by `scripts/cpu_table.py` from the folders of the sign-off run of this design named under Results (ngspice CPU where a bench prints it, wall time otherwise and where a run stopped before printing it). That run shared the eight cores with four model-bench runs and other work, so its wall times run high, and the supply-ripple runs were cut by the bench's 30-minute limit of that run. The model and flow benches are not in it: a model-bench run took about 15 minutes of CPU a corner, and the flow about 3.5 minutes on two cores.
+The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic. The table is made by `scripts/cpu_table.py` from the folders of the CI run named under Results (ngspice CPU where a bench prints it, wall time otherwise and where a run stopped before printing it). The whole run took 114 minutes on eight cores.
 
 | bench | runs | s each | s in all | measured as |
 |---|---|---|---|---|
-| trim | 90 | 235 | 21192 | CPU/wall |
-| drift | 30 | 230 | 6911 | CPU/wall |
-| startup_hazards | 4 | 806 | 3223 | wall |
-| ripple | 4 | 686 | 2745 | wall |
-| track | 4 | 651 | 2606 | wall |
-| gain | 4 | 379 | 1515 | CPU/wall |
-| railstep | 4 | 338 | 1350 | CPU/wall |
-| trimdac | 10 | 106 | 1060 | wall |
-| backend_ripple | 4 | 242 | 969 | wall |
-| first_valid | 6 | 154 | 923 | wall |
-| steady | 4 | 230 | 918 | CPU |
-| power | 1 | 755 | 755 | wall |
-| convert | 4 | 185 | 739 | CPU/wall |
-| loops | 4 | 169 | 675 | wall |
-| transfer | 1 | 664 | 664 | CPU |
-| numerics | 20 | 23 | 459 | CPU/wall |
-| startup | 4 | 47 | 189 | wall |
-| reduction | 2 | 83 | 166 | CPU |
-| bootstrap_stress | 1 | 109 | 109 | wall |
-| trim_settling | 4 | 24 | 97 | wall |
-| noise | 4 | 19 | 75 | wall |
-| logic | 1 | 8 | 8 | wall |
-| dac_match | 10 | 1 | 7 | wall |
+| trim | 90 | 207 | 18613 | CPU/wall |
+| drift | 30 | 233 | 6994 | CPU/wall |
+| model | 4 | 768 | 3073 | CPU |
+| startup_hazards | 4 | 692 | 2769 | wall |
+| track | 4 | 542 | 2167 | wall |
+| gain | 4 | 530 | 2120 | CPU/wall |
+| ripple | 4 | 344 | 1376 | wall |
+| loops | 4 | 286 | 1145 | wall |
+| trimdac | 10 | 89 | 894 | wall |
+| backend_ripple | 4 | 187 | 750 | wall |
+| convert | 4 | 186 | 744 | CPU/wall |
+| first_valid | 6 | 117 | 703 | wall |
+| steady | 4 | 152 | 610 | CPU/wall |
+| transfer | 1 | 588 | 588 | CPU |
+| railstep | 4 | 147 | 588 | CPU/wall |
+| power | 1 | 501 | 501 | wall |
+| numerics | 20 | 19 | 383 | CPU |
+| reduction | 2 | 80 | 160 | CPU |
+| flow | 1 | 142 | 142 | wall |
+| startup | 4 | 27 | 108 | wall |
+| trim_settling | 4 | 21 | 85 | wall |
+| bootstrap_stress | 1 | 85 | 85 | wall |
+| noise | 4 | 6 | 25 | wall |
+| dac_match | 10 | 0 | 5 | wall |
+| logic | 1 | 5 | 5 | wall |
 | divider_match | 10 | 0 | 3 | wall |
-| switches | 4 | 0 | 2 | wall |
-| all | 234 | | 47358 | |
+| switches | 4 | 0 | 1 | wall |
+| all | 239 | | 44637 | |
 
 ## Conversion
 
