@@ -55,7 +55,7 @@ Trim procedure
 The trim is made once, at 27 °C and a 3.3 V rail, with only two currents, 150 and 850 mA, each of which falls exactly on a code transition.
 
 1. Start at gain word 16. For each current, search the offset word that puts the current on its transition, reading codes from the converter. Each search returns the first word past its transition.
-2. The offset word is the mean of the two search words less half a word, rounded up at a half. The gain error is the difference of the two words times the offset step over 70 mV, about 0.14 % a word. The offset step is 100 µV, or, where the two searches moved the code by eight codes or more from word 0, that travel times 200 µV over the words moved.
+2. The offset word is the mean of the two search words less half a word, rounded up at a half. The gain error is the 150 mA word less the 850 mA word, times the offset step over 70 mV, about 0.14 % a word. The offset step is 100 µV, or, where the two searches moved the code by eight codes or more from word 0, that travel times 200 µV over the words moved.
 3. Set the nearest gain word. A second search of both currents follows only when the gain word moved by more than four steps, and the offset word is then taken from its two words.
 
 A trim takes 6 to 12 conversions. After a change of TRIM_OFS no code is read for 5 µs, the settling of the trim current to 0.05 code. The residual offset is up to one offset word, and the residual gain error up to one gain step.
