@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. They worked cases by hand. A second review of the plan added cases C1 to C3. A review of the first transistor-level cut added R11 to R22, each with a failing case measured on that cut, and a review of the corners landing with the drawn amplifier added R23 to R29. The trim path change that answers R23 and R26 was itself reviewed before it was built, by a reviewer who read only the specification, the plan and the proposal; its findings are listed as T1 to T6. S1 and S2 came from measurements and readings of the released design. Each line gives the failing case, its severity, what the design does about it, and the run or test that covers it. Benches are named as in the sign-off configuration, and their figures are in the README.
+The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. They worked cases by hand. A second review of the plan added cases C1 to C3. A review of the first transistor-level cut added R11 to R22, each with a failing case measured on that cut, and a review of the corners landing with the drawn amplifier added R23 to R29. The trim path change that answers R23 and R26 was itself reviewed before it was built, by a reviewer who read only the specification, the plan and the proposal; its findings are listed as T1 to T6. S1 to S3 came from measurements and readings of the released design. Each line gives the failing case, its severity, what the design does about it, and the run or test that covers it. Benches are named as in the sign-off configuration, and their figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - misleads users
      - The datasheet states the shipped rules, and it and the README the start-up time.
      - row ``startup``; ``python/kirshunt/trim.py``
+   * - S3
+     - Offset word +127 or −127 at power-up: the output settles within one code 12.9 to 19.4 µs after the later supply, not the stated 3.5 µs, since the trim array's gate slews on 100 nA.
+     - misleads users
+     - Both documents state 20 µs, and 3.5 µs only at word 0.
+     - rows ``valid_code``, ``valid_code_word0`` (startup bench)

@@ -45,6 +45,8 @@ The figures come from the clean-clone CI run of this design (`make test` on comm
 | loop gain at 100 Hz (own row) | ≥ 60 dB | 68.0 | 66.3 | 61.1 | 65.2 | CI run, extracted |
 | first-stage headroom (own row) | ≥ 50 mV | 68.3 | 62.5 | 69.6 | 49.1 (missed) | CI run, extracted |
 | start-up from the later supply at 90 % | ≤ 10 µs | 1.78 | 1.59 | 3.45 | 1.81 | CI run, extracted |
+| valid code after power-up, offset word 0 (own row) | ≤ 3.5 µs | 0.70 | 1.12 | 1.27 | 0.67 | signoff sim, extracted |
+| valid code after power-up, offset words 0 and ±127 (own row) | ≤ 20 µs | 16.2 | 19.4 | 17.7 | 12.9 | signoff sim, extracted |
 | track settling (own row) | ≤ 0.8 mV | 0.32 | 0.28 | 0.44 | 0.40 | CI run, extracted |
 | sampling kick (own row) | ≤ 78 µV | 39.8 | 29.1 | 35.8 | 59.6 | CI run, extracted |
 | steady state (own row) | ≤ 0.1 code | stopped | 0.034 | 0.022 | 0.001 | CI run, extracted |
@@ -129,7 +131,7 @@ The plan's budget (its section on the simulation budget) counts 13 s a conversio
 
 A conversion takes 16 cycles of the 80 MHz clock. The top plates track the amplifier for five cycles and are sampled on the falling edge of cycle 4. Nine decisions follow, one a cycle, on the rising edges of cycles 5 to 13, and the first is the sign. The comparator clock passes a kit clock-gate cell that the logic enables for these nine cycles only, so the comparator rests in reset while the top plates track and open. SIGN and MAG change on the falling edge of cycle 14, when VALID rises for one cycle.
 
-Reset holds the sampling switches open with the bottom plates in the sampling pattern, so the bootstrap capacitors charge. The first falling edge after RST_N rises starts a full five-cycle track, and the first VALID, 187.5 ns after that edge, carries a good code. This holds only once the front end has settled after power-up, up to 3.5 µs after the later of AVDD and the rail reaches 90 % (3.45 µs at ss_hot, the worst corner of the `startup` bench, `signoff sim`, extracted amplifier), and codes converted sooner are not valid, whenever RST_N is released.
+Reset holds the sampling switches open with the bottom plates in the sampling pattern, so the bootstrap capacitors charge. The first falling edge after RST_N rises starts a full five-cycle track, and the first VALID, 187.5 ns after that edge, carries a good code. This holds only once the front end has settled after power-up: the first valid code comes up to 20 µs after the later of AVDD and the rail reaches 90 %, because the trim array's gate starts at AVDD and is pulled to its operating point by 100 nA (19.4 µs at ss_cold with offset word +127 or −127, the worst of the `startup` bench, `signoff sim`, reduced extraction; 19.5 µs on the full extraction, hand run), and up to 3.5 µs at offset word 0. Codes converted sooner are not valid, whenever RST_N is released.
 
 The trim words are static pins. After a change of TRIM_OFS the trim current needs up to 5 µs to settle to 0.05 code (the `trim_settling` bench, 4.6 µs worst on the extracted amplifier at ss_hot), so the trim procedure reads no code sooner than 5 µs after it changes a word.
 
