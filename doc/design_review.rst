@@ -213,7 +213,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - The datasheet states the shipped rules, and it and the README the start-up time.
      - row ``startup``; ``python/kirshunt/trim.py``
    * - S3
-     - Offset word +127 or −127 at power-up: the output settles within one code 12.9 to 19.4 µs after the later supply, not the stated 3.5 µs, since the trim array's gate slews on 100 nA.
+     - Offset word ±127 at power-up: output within one code after 12.9 to 19.4 µs, not 3.5 µs (trim gate slews on 100 nA).
      - misleads users
-     - Both documents state 20 µs, and 3.5 µs only at word 0.
-     - rows ``valid_code``, ``valid_code_word0`` (startup bench)
+     - Documents state 20 µs; 3.5 µs only at word 0.
+     - rows ``valid_code``, ``valid_code_word0``
