@@ -63,7 +63,7 @@ A trim takes 6 to 12 conversions. After a change of TRIM_OFS no code is read for
 Results
 -------
 
-The figures are from the clean-clone CI run of this design (``make test`` on commit 266472f), which runs ``signoff run`` on every configuration, with the amplifier extracted. A run that stopped on a too small timestep gives no figure, and rows not met are marked missed. On the full extraction, in hand runs of the loops deck, the amplifier's phase margin is 61.8, 61.2, 64.5 and 64.1 degrees at tt, ss_cold, ss_hot and ff_hot.
+The figures are from the clean-clone CI run of this design (``make test`` on commit 138302e), which runs ``signoff run`` on every configuration, with the amplifier extracted. A run that stopped on a too small timestep gives no figure, and rows not met are marked missed. On the full extraction, in hand runs of the loops deck, the amplifier's phase margin is 61.8, 61.2, 64.5 and 64.1 degrees at tt, ss_cold, ss_hot and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ The figures are from the clean-clone CI run of this design (``make test`` on com
      - CI run, extracted
    * - start-up from the later supply at 90 %
      - ≤ 10 µs
-     - 1.78
+     - 1.77
      - 1.59
      - 3.45
      - 1.81
@@ -207,14 +207,14 @@ The figures are from the clean-clone CI run of this design (``make test`` on com
      - 1.12
      - 1.27
      - 0.67
-     - signoff sim, extracted
+     - CI run, extracted
    * - valid code after power-up, offset words 0 and ±127 (own row)
      - ≤ 20 µs
      - 16.2
      - 19.4
      - 17.7
      - 12.9
-     - signoff sim, extracted
+     - CI run, extracted
    * - track settling (own row)
      - ≤ 0.8 mV
      - 0.32

@@ -23,7 +23,7 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-The figures come from the clean-clone CI run of this design (`make test` on commit 266472f, 114 minutes on eight cores), which runs `signoff run` on every configuration. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Model figures come from the real-number model. A run that stops on a too small timestep fails its bench and gives no figure. `signoff/pending` lists what is not met or not measured.
+The figures come from the clean-clone CI run of this design (`make test` on commit 138302e, 117 minutes on eight cores), which runs `signoff run` on every configuration. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Model figures come from the real-number model. A run that stops on a too small timestep fails its bench and gives no figure. `signoff/pending` lists what is not met or not measured.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -44,9 +44,9 @@ The figures come from the clean-clone CI run of this design (`make test` on comm
 | divider loop phase margin | ≥ 45° | 62.5 | 61.8 | 62.1 | 65.0 | CI run, extracted |
 | loop gain at 100 Hz (own row) | ≥ 60 dB | 68.0 | 66.3 | 61.1 | 65.2 | CI run, extracted |
 | first-stage headroom (own row) | ≥ 50 mV | 68.3 | 62.5 | 69.6 | 49.1 (missed) | CI run, extracted |
-| start-up from the later supply at 90 % | ≤ 10 µs | 1.78 | 1.59 | 3.45 | 1.81 | CI run, extracted |
-| valid code after power-up, offset word 0 (own row) | ≤ 3.5 µs | 0.70 | 1.12 | 1.27 | 0.67 | signoff sim, extracted |
-| valid code after power-up, offset words 0 and ±127 (own row) | ≤ 20 µs | 16.2 | 19.4 | 17.7 | 12.9 | signoff sim, extracted |
+| start-up from the later supply at 90 % | ≤ 10 µs | 1.77 | 1.59 | 3.45 | 1.81 | CI run, extracted |
+| valid code after power-up, offset word 0 (own row) | ≤ 3.5 µs | 0.70 | 1.12 | 1.27 | 0.67 | CI run, extracted |
+| valid code after power-up, offset words 0 and ±127 (own row) | ≤ 20 µs | 16.2 | 19.4 | 17.7 | 12.9 | CI run, extracted |
 | track settling (own row) | ≤ 0.8 mV | 0.32 | 0.28 | 0.44 | 0.40 | CI run, extracted |
 | sampling kick (own row) | ≤ 78 µV | 39.8 | 29.1 | 35.8 | 59.6 | CI run, extracted |
 | steady state (own row) | ≤ 0.1 code | stopped | 0.034 | 0.022 | 0.001 | CI run, extracted |
@@ -94,38 +94,38 @@ These are at XSPICE's own truncation tolerance, before the bootstrap hold and th
 
 ## Simulation cost
 
-The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic. The table is made by `scripts/cpu_table.py` from the folders of the CI run named under Results (ngspice CPU where a bench prints it, wall time otherwise and where a run stopped before printing it). The whole run took 114 minutes on eight cores.
+The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic. The table is made by `scripts/cpu_table.py` from the folders of the CI run named under Results (ngspice CPU where a bench prints it, wall time otherwise and where a run stopped before printing it). The whole run took 117 minutes on eight cores.
 
 | bench | runs | s each | s in all | measured as |
 |---|---|---|---|---|
-| trim | 90 | 207 | 18613 | CPU/wall |
-| drift | 30 | 233 | 6994 | CPU/wall |
-| model | 4 | 768 | 3073 | CPU |
-| startup_hazards | 4 | 692 | 2769 | wall |
-| track | 4 | 542 | 2167 | wall |
-| gain | 4 | 530 | 2120 | CPU/wall |
-| ripple | 4 | 344 | 1376 | wall |
-| loops | 4 | 286 | 1145 | wall |
-| trimdac | 10 | 89 | 894 | wall |
-| backend_ripple | 4 | 187 | 750 | wall |
-| convert | 4 | 186 | 744 | CPU/wall |
-| first_valid | 6 | 117 | 703 | wall |
-| steady | 4 | 152 | 610 | CPU/wall |
-| transfer | 1 | 588 | 588 | CPU |
-| railstep | 4 | 147 | 588 | CPU/wall |
-| power | 1 | 501 | 501 | wall |
-| numerics | 20 | 19 | 383 | CPU |
-| reduction | 2 | 80 | 160 | CPU |
-| flow | 1 | 142 | 142 | wall |
-| startup | 4 | 27 | 108 | wall |
-| trim_settling | 4 | 21 | 85 | wall |
-| bootstrap_stress | 1 | 85 | 85 | wall |
+| trim | 90 | 260 | 23374 | CPU/wall |
+| drift | 30 | 236 | 7069 | CPU/wall |
+| model | 4 | 716 | 2863 | CPU |
+| startup_hazards | 4 | 665 | 2661 | wall |
+| gain | 4 | 499 | 1995 | CPU/wall |
+| track | 4 | 475 | 1900 | wall |
+| loops | 4 | 334 | 1336 | wall |
+| ripple | 4 | 313 | 1253 | wall |
+| startup | 4 | 213 | 852 | wall |
+| trimdac | 10 | 81 | 811 | wall |
+| backend_ripple | 4 | 188 | 751 | wall |
+| convert | 4 | 176 | 702 | CPU/wall |
+| transfer | 1 | 620 | 620 | CPU |
+| first_valid | 6 | 102 | 611 | wall |
+| railstep | 4 | 148 | 593 | CPU/wall |
+| steady | 4 | 134 | 538 | CPU/wall |
+| power | 1 | 482 | 482 | wall |
+| numerics | 20 | 20 | 399 | CPU |
+| flow | 1 | 162 | 162 | wall |
+| reduction | 2 | 80 | 161 | CPU |
+| trim_settling | 4 | 19 | 76 | wall |
+| bootstrap_stress | 1 | 70 | 70 | wall |
 | noise | 4 | 6 | 25 | wall |
-| dac_match | 10 | 0 | 5 | wall |
-| logic | 1 | 5 | 5 | wall |
+| logic | 1 | 7 | 7 | wall |
+| dac_match | 10 | 0 | 4 | wall |
 | divider_match | 10 | 0 | 3 | wall |
-| switches | 4 | 0 | 1 | wall |
-| all | 239 | | 44637 | |
+| switches | 4 | 0 | 2 | wall |
+| all | 239 | | 49319 | |
 
 ## Conversion
 
