@@ -210,7 +210,6 @@ let later_d = t90a
 let later_b = t90b
 let later_e = t90b
 let later_f = t90b
-let valid_word0_us = 0
 let valid_us = 0
 let flat_code = 0
 foreach copy a b c d e f
@@ -223,13 +222,9 @@ foreach copy a b c d e f
   echo "copy $copy: final output $&final mV, within one code from $&late us"
   let flat_code = (flat gt flat_code) * flat + (flat le flat_code) * flat_code
   let valid_us = (late gt valid_us) * late + (late le valid_us) * valid_us
+  let valid_$copy = late
 end
-foreach copy a b
-  let vd = v(outp$copy) - v(outn$copy)
-  let late = vecmax((abs(vd - vd[last]) gt lsb_mv * 1e-3) * time) - later_$copy
-  let late = (late gt 0) * late * 1e6
-  let valid_word0_us = (late gt valid_word0_us) * late + (late le valid_word0_us) * valid_word0_us
-end
+let valid_word0_us = (valid_a gt valid_b) * valid_a + (valid_a le valid_b) * valid_b
 
 let peaks = vector(4)
 let peaks[0] = vecmax(v(sumpa))
