@@ -158,7 +158,7 @@ xwire_outpf outpf 0 cparasitic c=20f
 xwire_outnf outnf 0 cparasitic c=20f
 
 * ONE CODE AT THE OUTPUT
-* A copy at word 0 on steady supplies, swept at DC over 100 codes of load, gives the output
+* A copy at word 0 on steady supplies, swept at DC over 100 mA (50 codes) of load, gives the output
 * differential of one code at these words and this corner.
 vrailr railr 0 {vrail}
 vavddr avddr 0 {vdd}
