@@ -63,7 +63,7 @@ A trim takes 6 to 12 conversions. After a change of TRIM_OFS no code is read for
 Results
 -------
 
-The figures are from the clean-clone CI run of this design (``make test`` on commit 138302e), which runs ``signoff run`` on every configuration, with the amplifier extracted. A run that stopped on a too small timestep gives no figure, and rows not met are marked missed. On the full extraction, in hand runs of the loops deck, the amplifier's phase margin is 61.8, 61.2, 64.5 and 64.1 degrees at tt, ss_cold, ss_hot and ff_hot.
+The figures are from the clean-clone CI run of this design (``make test`` on commit 832a139), which runs ``signoff run`` on every configuration, with the amplifier extracted. A run that stopped on a too small timestep gives no figure, and rows not met are marked missed. On the full extraction, in hand runs of the loops deck, the amplifier's phase margin is 61.8, 61.2, 64.5 and 64.1 degrees at tt, ss_cold, ss_hot and ff_hot.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-The figures come from the clean-clone CI run of this design (`make test` on commit 138302e, 117 minutes on eight cores), which runs `signoff run` on every configuration. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Model figures come from the real-number model. A run that stops on a too small timestep fails its bench and gives no figure. `signoff/pending` lists what is not met or not measured.
+The figures come from the clean-clone CI run of this design (`make test` on commit 832a139, 131 minutes on eight cores), which runs `signoff run` on every configuration. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Model figures come from the real-number model. A run that stops on a too small timestep fails its bench and gives no figure. `signoff/pending` lists what is not met or not measured.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -94,38 +94,38 @@ These are at XSPICE's own truncation tolerance, before the bootstrap hold and th
 
 ## Simulation cost
 
-The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic. The table is made by `scripts/cpu_table.py` from the folders of the CI run named under Results (ngspice CPU where a bench prints it, wall time otherwise and where a run stopped before printing it). The whole run took 117 minutes on eight cores.
+The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic. The table is made by `scripts/cpu_table.py` from the folders of the CI run named under Results (ngspice CPU where a bench prints it, wall time otherwise and where a run stopped before printing it). The whole run took 131 minutes on eight cores.
 
 | bench | runs | s each | s in all | measured as |
 |---|---|---|---|---|
-| trim | 90 | 260 | 23374 | CPU/wall |
-| drift | 30 | 236 | 7069 | CPU/wall |
-| model | 4 | 716 | 2863 | CPU |
-| startup_hazards | 4 | 665 | 2661 | wall |
-| gain | 4 | 499 | 1995 | CPU/wall |
-| track | 4 | 475 | 1900 | wall |
-| loops | 4 | 334 | 1336 | wall |
-| ripple | 4 | 313 | 1253 | wall |
-| startup | 4 | 213 | 852 | wall |
-| trimdac | 10 | 81 | 811 | wall |
-| backend_ripple | 4 | 188 | 751 | wall |
-| convert | 4 | 176 | 702 | CPU/wall |
-| transfer | 1 | 620 | 620 | CPU |
-| first_valid | 6 | 102 | 611 | wall |
-| railstep | 4 | 148 | 593 | CPU/wall |
-| steady | 4 | 134 | 538 | CPU/wall |
-| power | 1 | 482 | 482 | wall |
-| numerics | 20 | 20 | 399 | CPU |
-| flow | 1 | 162 | 162 | wall |
-| reduction | 2 | 80 | 161 | CPU |
-| trim_settling | 4 | 19 | 76 | wall |
-| bootstrap_stress | 1 | 70 | 70 | wall |
-| noise | 4 | 6 | 25 | wall |
-| logic | 1 | 7 | 7 | wall |
+| trim | 90 | 311 | 28001 | CPU/wall |
+| drift | 30 | 319 | 9560 | CPU/wall |
+| model | 4 | 698 | 2792 | CPU |
+| startup_hazards | 4 | 648 | 2593 | wall |
+| gain | 4 | 550 | 2200 | CPU/wall |
+| track | 4 | 520 | 2082 | wall |
+| ripple | 4 | 336 | 1346 | wall |
+| loops | 4 | 292 | 1169 | wall |
+| trimdac | 10 | 82 | 822 | wall |
+| startup | 4 | 196 | 786 | wall |
+| backend_ripple | 4 | 189 | 758 | wall |
+| convert | 4 | 182 | 727 | CPU/wall |
+| first_valid | 6 | 118 | 709 | wall |
+| steady | 4 | 152 | 607 | CPU/wall |
+| railstep | 4 | 151 | 603 | CPU/wall |
+| transfer | 1 | 544 | 544 | CPU |
+| power | 1 | 476 | 476 | wall |
+| numerics | 20 | 19 | 373 | CPU |
+| reduction | 2 | 75 | 150 | CPU |
+| flow | 1 | 141 | 141 | wall |
+| trim_settling | 4 | 23 | 91 | wall |
+| bootstrap_stress | 1 | 88 | 88 | wall |
+| noise | 4 | 10 | 40 | wall |
+| logic | 1 | 5 | 5 | wall |
 | dac_match | 10 | 0 | 4 | wall |
-| divider_match | 10 | 0 | 3 | wall |
-| switches | 4 | 0 | 2 | wall |
-| all | 239 | | 49319 | |
+| divider_match | 10 | 0 | 2 | wall |
+| switches | 4 | 0 | 1 | wall |
+| all | 239 | | 56670 | |
 
 ## Conversion
 
