@@ -58,7 +58,7 @@ The trim is made once, at 27 °C and a 3.3 V rail, with only two currents, 150 a
 2. The offset word is the mean of the two search words less half a word, rounded up at a half. The gain error is the 150 mA word less the 850 mA word, times the offset step over 70 mV, about 0.14 % a word. The offset step is 100 µV, or, where the two searches moved the code by eight codes or more from word 0, that travel times 200 µV over the words moved.
 3. Set the nearest gain word. A second search of both currents follows only when the gain word moved by more than four steps, and the offset word is then taken from its two words.
 
-A trim takes 6 to 12 conversions. After a change of TRIM_OFS no code is read for 5 µs, the settling of the trim current to 0.05 code. The residual offset is up to one offset word, and the residual gain error up to one gain step.
+A trim takes 6 to 12 conversions. After a change of TRIM_OFS no code is read for 5 µs, the settling of the trim current to 0.05 code. This holds only once the trim array's gate has settled, so the trim begins no sooner than 20 µs after the later of AVDD and the rail reaches 90 %. The residual offset is up to one offset word, and the residual gain error up to one gain step.
 
 Results
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. They worked cases by hand. A second review of the plan added cases C1 to C3. A review of the first transistor-level cut added R11 to R22, each with a failing case measured on that cut, and a review of the corners landing with the drawn amplifier added R23 to R29. The trim path change that answers R23 and R26 was itself reviewed before it was built, by a reviewer who read only the specification, the plan and the proposal; its findings are listed as T1 to T6. S1 to S3 came from measurements and readings of the released design. Each line gives the failing case, its severity, what the design does about it, and the run or test that covers it. Benches are named as in the sign-off configuration, and their figures are in the README.
+The plan was reviewed before design by reviewers who had no part in it and read only the specification and the plan. They worked cases by hand. A second review of the plan added cases C1 to C3. A review of the first transistor-level cut added R11 to R22, each with a failing case measured on that cut, and a review of the corners landing with the drawn amplifier added R23 to R29. The trim path change that answers R23 and R26 was itself reviewed before it was built, by a reviewer who read only the specification, the plan and the proposal; its findings are listed as T1 to T6. S1 to S4 came from measurements and readings of the released design. Each line gives the failing case, its severity, what the design does about it, and the run or test that covers it. Benches are named as in the sign-off configuration, and their figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - misleads users
      - Documents state 20 µs; 3.5 µs only at word 0.
      - rows ``valid_code``, ``valid_code_word0``
+   * - S4
+     - Trim begun 3.5 µs after power-up: a TRIM_OFS change settles in 14 to 19 µs, not 5 µs (trim gate still slewing).
+     - misleads users
+     - Documents start a trim no sooner than 20 µs after power-up.
+     - rows ``valid_code``, ``trim_settling``

@@ -133,7 +133,7 @@ A conversion takes 16 cycles of the 80 MHz clock. The top plates track the ampli
 
 Reset holds the sampling switches open with the bottom plates in the sampling pattern, so the bootstrap capacitors charge. The first falling edge after RST_N rises starts a full five-cycle track, and the first VALID, 187.5 ns after that edge, carries a good code. This holds only once the front end has settled after power-up: the first valid code comes up to 20 µs after the later of AVDD and the rail reaches 90 %, because the trim array's gate starts at AVDD and is pulled to its operating point by 100 nA (19.4 µs at ss_cold with offset word +127 or −127, the worst of the `startup` bench, `signoff sim`, reduced extraction; 19.5 µs on the full extraction, hand run), and up to 3.5 µs at offset word 0. Codes converted sooner are not valid, whenever RST_N is released.
 
-The trim words are static pins. After a change of TRIM_OFS the trim current needs up to 5 µs to settle to 0.05 code (the `trim_settling` bench, 4.6 µs worst on the extracted amplifier at ss_hot), so the trim procedure reads no code sooner than 5 µs after it changes a word.
+The trim words are static pins. After a change of TRIM_OFS the trim current needs up to 5 µs to settle to 0.05 code (the `trim_settling` bench, 4.6 µs worst on the extracted amplifier at ss_hot), so the trim procedure reads no code sooner than 5 µs after it changes a word. This holds only once the trim array's gate has settled, so a trim begins no sooner than 20 µs after the later of AVDD and the rail reaches 90 %.
 
 | pin | direction | function |
 |---|---|---|
