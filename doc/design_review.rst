@@ -218,7 +218,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
      - Documents state 20 µs; 3.5 µs only at word 0.
      - rows ``valid_code``, ``valid_code_word0``
    * - S4
-     - Trim begun 3.5 µs after power-up: a TRIM_OFS change settles in 14 to 19 µs, not 5 µs (trim gate still slewing).
+     - Trim begun 3.5 µs after power-up: TRIM_OFS changes settled in 14 to 19 µs, not 5 µs (filed case, full extraction).
      - misleads users
-     - Documents start a trim no sooner than 20 µs after power-up.
-     - rows ``valid_code``, ``trim_settling``
+     - Documents start a trim 20 µs after power-up.
+     - rows ``valid_code``, ``trim_settling``; no bench trims sooner
