@@ -100,7 +100,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R15
      - CI took 100 minutes and cut the trim and drift runs by time.
      - blocks the CI check
-     - No run is cut by time. Trims take at most 12 conversions (a bound by count), 6 in the typical case, and the offset figure 4 sign runs over +-200 uV around the transition that the trim's own searches predict. Each drift point is one conversion at a code centre. Runs start from the nearest earlier run's state just after its operating point, and only an operating point that fails with that guess is found again without it, at the same tolerances. Whole-macro runs use a truncation tolerance of 5 (see R27).
+     - No run is cut by time. Trims take at most 12 conversions (a bound by count), 6 in the typical case, and the offset figure 4 sign runs over +-200 uV around the transition that the trim's own searches predict. Each drift point is one conversion at a code centre. Every run finds its operating point without a guess, and no run is repeated. Whole-macro runs use a truncation tolerance of 5 (see R27).
      - ``make benchmark``; each search bench prints its run counts; CI time and CPU by bench in the README
    * - R16
      - The track bench held the comparator clock at 0 V and drove SAMPLE from a PWL.
@@ -165,8 +165,8 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R28
      - The pending text said the benches repeat runs that stopped; a run was repeated only when it had a guess.
      - false results
-     - A transient that stops is never repeated; only an operating point that fails with a guess is found again without it. The pending list says what the benches do.
-     - ``tests/test_macro.py`` (a stopped run is not repeated, a failed guessed operating point is)
+     - No run is repeated: one that fails, at its operating point or in its transient, fails its bench. The pending list says what the benches do.
+     - ``tests/test_macro.py`` (a failed run is not repeated)
    * - R29
      - tt, chgtol 1e-13: the sample stayed within 27 uV of the reference, but the codes read 77, 250 and 427 against 78, 252 and 426.
      - false results

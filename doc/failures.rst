@@ -27,7 +27,7 @@ Amplifier and gain network
 Converter back end
 ------------------
 
-- **No operating point.** The floating top plates and bootstrap nodes have no DC solution. The back-end bench starts unpowered. The whole-macro runs use a 1 TOhm node shunt (a simulator option), initial conditions on the bootstrapped gates that are released at t = 0, and the last run's state as a guess.
+- **No operating point.** The floating top plates and bootstrap nodes have no DC solution. The back-end bench starts unpowered. The whole-macro runs use a 1 TOhm node shunt (a simulator option), and initial conditions on the bootstrapped gates that are released at t = 0.
 - **Comparator repeated its last decision.** A NAND SR latch loaded the latch outputs with a state-dependent capacitance. Two equal inverters now buffer both outputs into a NOR latch.
 - **DAC gain 8.5 % low.** A 16 um comparator pair and a 10 um sampling switch loaded the top plates. At 3 um and 6 um and 20 fF of wiring the loss is 2.3 %, which R_f now absorbs (R_nom 152.9 kOhm instead of 156 kOhm).
 - **Precharge kickback trapped at sampling.** SAMPLE fell on the edge that starts the comparator's precharge. The DAC delays its own switch turn-off by about 3 ns.

@@ -223,7 +223,7 @@ def main(argv=None):
     except (code.GarbledCode, trim.TrimError, macro.SimulationError) as error:
         say(f"{args.bench}: {error}")
         return 1
-    say(f"{args.bench}: {bench.runs} ngspice runs ({bench.retries} retried), {bench.cpu_s:.1f} s of ngspice CPU")
+    say(f"{args.bench}: {bench.runs} ngspice runs, {bench.cpu_s:.1f} s of ngspice CPU")
     return 0
 
 

@@ -14,8 +14,7 @@ def main(argv=None):
     rows = []
     for corner in args.corners:
         bench = macro.Macro(ROOT / "build" / "benchmark" / corner, corner)
-        # The first run finds its operating point without a guess; the conversion timed is the second.
-        bench.convert(trim.HIGH_MA, 0, trim.GAIN_NOMINAL)
+        # Every run finds its operating point without a guess, so the first conversion is timed.
         before = bench.cpu_s, bench.runs, bench.points, bench.iterations
         bench.convert(trim.LOW_MA, 0, trim.GAIN_NOMINAL)
         rows.append((corner, "conversion", *spent(bench, before)))

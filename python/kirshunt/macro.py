@@ -38,8 +38,6 @@ MAGNITUDE = [f"mag{bit}" for bit in range(7, -1, -1)]
 # 1e-15 A and 1e-17 C it stopped on a too small timestep itself.
 PRODUCTION = {"xtrtol": 5, "max_step_ns": 1.0, "options": ""}
 REFERENCE = {"xtrtol": 0, "max_step_ns": 0.005, "options": "reltol=1e-4"}
-GUESS_SPAN_A = 0.05
-OPERATING_POINT_FAILURE = re.compile(r"source stepping failed|gmin stepping failed|no convergence in operating point", re.I)
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)')
 REDUCED_AMP = ROOT / "build" / "extracted" / "amp_reduced.spice"
 AMP_CELL = re.compile(r"(?ims)^\.subckt\s+amp\s.*?^\.ends\b[^\n]*")
@@ -122,7 +120,7 @@ class Macro:
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.corner, self.seed = corner, seed
-        self.runs, self.retries, self.cpu_s = 0, 0, 0.0
+        self.runs, self.cpu_s = 0, 0.0
         self.points, self.iterations = 0, 0
         self.settings = dict(PRODUCTION, **(settings or {}))
         given = os.environ.get("SIGNOFF_HEADER")
@@ -144,7 +142,6 @@ class Macro:
         (self.folder / "top.sp").write_text(kit_cells(top) + "\n" + top)
         self.vdd = float(re.findall(r"(?m)^\.param vdd=(\S+)", header)[-1])
         self.vrail = float(re.findall(r"(?m)^\.param vrail=(\S+)", header)[-1])
-        self.guesses = {}          # last solution for each temperature, rail, supply and shunt current
 
     def parameter(self, name):
         """A parameter that the sign-off run sets for this run (its 'at' table), or None outside sign-off."""
@@ -185,31 +182,22 @@ class Macro:
         return "\n".join(lines) + "\n"
 
     def simulate(self, inputs):
-        """One run of benches/macro.sp; its state after the operating point is the guess for the next run at its conditions."""
+        """One run of benches/macro.sp, its operating point found without a guess.
+
+        A guess from an earlier run's state sent Newton into true gmin or source stepping and cost
+        more than it saved (Design failures). A run that fails, at its operating point or in its
+        transient, fails its bench and is never repeated.
+        """
         self.runs += 1
         (self.folder / "codes.txt").unlink(missing_ok=True)
         (self.folder / "run.sp").write_text(inputs)
         started, cpu = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        deck = DECK.read_text()
-        key = "\n".join(re.findall(r"(?m)^\.(?:param vdd|param vrail|temp)\b.*$", inputs))
         current = float(re.search(r"(?m)^\.param ishunt=(\S+)", inputs).group(1))
-        guess = self.guess(key, current, inputs)
-        # A guess can lead Newton astray, so an operating point that fails with a guess is found
-        # again without one, at the same tolerances. A transient that stops is a fault of the run
-        # and is never repeated.
-        ways = ([guess] if guess else []) + [""]
-        for number, way in enumerate(ways):
-            (self.folder / "guess.sp").write_text(way + "\n")
-            try:
-                log = ngspice.run(deck, self.folder, "convert")
-                break
-            except SimulationError as error:
-                for part in ("run", "guess"):      # the failed run's inputs, beside its deck and log
-                    (self.folder / f"{part}.failed.sp").write_text((self.folder / f"{part}.sp").read_text())
-                if number == len(ways) - 1 or not OPERATING_POINT_FAILURE.search(str(error)):
-                    raise
-                self.retries += 1
-                print(f"run {self.runs}: {error}; again another way", file=sys.stderr, flush=True)
+        try:
+            log = ngspice.run(DECK.read_text(), self.folder, "convert")
+        except SimulationError:
+            (self.folder / "run.failed.sp").write_text(inputs)      # the failed run's inputs, beside its deck and log
+            raise
         spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
         self.cpu_s += spent
         counts = [re.findall(rf"(?m)^Transient {name}\s*=\s*(\d+)", log) for name in ("timepoints", "iterations")]
@@ -219,49 +207,6 @@ class Macro:
         self.iterations += int(counts[1][-1])
         print(f"run {self.runs}: ishunt {current:g} A, {spent:.1f} s CPU, {time.monotonic() - started:.1f} s",
               file=sys.stderr, flush=True)
-        solution = (self.folder / "solution.ic").read_text().splitlines()
-        self.guesses[key, current] = "\n".join(line.replace(".ic ", ".nodeset ", 1) for line in solution
-                                      if line.startswith(".ic ") and "#" not in line)
-
-    def guess(self, key, current, inputs):
-        """The state after the operating point of the run nearest in shunt current at the same conditions.
-
-        The trim pins and the nodes that follow them digitally (the offset bits' inverters, the gain
-        switches' level shifters and gates) are set from this run's words; the trim DAC's own nodes
-        and the nodes that the deck sets or pins (the comparator's latch, the delayed sampling
-        control, the switch gates and bootstrap capacitor tops) are left out. Left at another run's
-        words they send Newton into gmin and source stepping, and the state that source stepping
-        finds can stop the transient on a too small timestep at its first step. A guess more than
-        GUESS_SPAN_A away in current is not used.
-        """
-        near = [(abs(value - current), index) for index, (where, value) in enumerate(self.guesses) if where == key]
-        if not near or min(near)[0] > GUESS_SPAN_A:
-            return ""
-        guess = list(self.guesses.values())[min(near)[1]]
-        vdd = float((re.findall(r"(?m)^\.param vdd=(\S+)", inputs) or [self.vdd])[-1])
-        vrail = float((re.findall(r"(?m)^\.param vrail=(\S+)", inputs) or [self.vrail])[-1])
-        bits = {name: int(value) for name, value in re.findall(r"\b((?:ofs|gain)\d)=([01])\b", inputs)}
-        levels = {}
-        for name, bit in bits.items():
-            number = name[-1]
-            if name.startswith("ofs"):
-                levels.update({f"tofs{number}": bit * vdd, f"xdut.xamp.tofs{number}_b": (1 - bit) * vdd})
-            else:
-                levels.update({f"tgain{number}": bit * vdd, f"xdut.xgain.xshift{number}.tgb": (1 - bit) * vdd,
-                               f"xdut.xgain.xshift{number}.q": bit * vrail, f"xdut.xgain.g{number}": (1 - bit) * vrail})
-        if len(levels) != 8 * 2 + 5 * 4:
-            raise SimulationError("the run's inputs do not give all 13 trim bits")
-
-        def level(match):
-            node = match.group(1)
-            return f".nodeset v({node}) = {levels[node]:.6g}" if node in levels else match.group(0)
-
-        # The trim DAC's mirror nodes swing by half a volt between a word with current and one
-        # without, so they are left to Newton.
-        # The comparator's output latch and the pinned sampling nodes are set by the deck itself.
-        guess = "\n".join(line for line in guess.splitlines() if "xdut.xamp.trim_" not in line and not re.search(
-            r"v\(xdut\.(xcomparator\.|comp\)|xdac\.slow\)|xdac\.xboot_[pn]\.(gate|ctop)\))", line))
-        return re.sub(r"(?m)^\.nodeset v\((\S+)\) = \S+$", level, guess)
 
     def table(self):
         return ngspice.read_table(self.folder / "codes.txt", OUTPUTS)

@@ -271,7 +271,7 @@ def bench(folder, corner, seed):
         macro_record, _ = record(transistors.codes, macro_words)
         say(f"transistors: codes {macro_record}")
     finally:
-        say(f"transistors: {transistors.runs} ngspice runs ({transistors.retries} retried), "
+        say(f"transistors: {transistors.runs} ngspice runs, "
             f"{transistors.cpu_s:.1f} s of ngspice CPU")
 
     model_mean, macro_mean = float(np.mean(model_record)), float(np.mean(macro_record))

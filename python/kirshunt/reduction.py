@@ -45,7 +45,7 @@ def main(argv=None):
         say(f"reduction: {error}")
         return 1
     for name, bench in (("reduced", reduced), ("full", full)):
-        say(f"reduction: {name}, {bench.runs} ngspice runs ({bench.retries} retried), {bench.cpu_s:.1f} s of ngspice CPU")
+        say(f"reduction: {name}, {bench.runs} ngspice runs, {bench.cpu_s:.1f} s of ngspice CPU")
     print(f"difference_uv = {worst * 1e3:.6g}", flush=True)
     print(f"difference_code = {worst / code.DAC_LSB_MV:.6g}", flush=True)
     return 0
