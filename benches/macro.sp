@@ -86,7 +86,12 @@ set num_threads=1
 if xtrtol_set > 0
   set xtrtol = $&xtrtol_set
 end
+* The transient stops at its first time point and resumes. Without that stop more runs stopped on
+* a too small timestep in the first 20 ns (Design failures).
+stop when time > 0
 tran 1n $&stop_s 0 $&max_step_s
+delete all
+resume
 wrdata codes.txt v(valid) v(sign) v(mag7) v(mag6) v(mag5) v(mag4) v(mag3) v(mag2) v(mag1) v(mag0) v(xdut.dp8) v(xdut.dn8) v(xdut.topp) v(xdut.topn) v(xdut.dp6) v(xdut.dn6) v(xdut.dp5) v(xdut.dp4) v(xdut.dp3) v(xdut.dp2) v(xdut.dp1) v(xdut.dp0) v(xdut.dn5) v(xdut.dn4) v(xdut.dn3) v(xdut.dn2) v(xdut.dn1) v(xdut.dn0) v(xdut.comp)
 rusage traniter tranpoints
 .endc

@@ -124,3 +124,4 @@ Extracted amplifier and the third review
 - **Supply-ripple runs cut by time (fixed in the configuration).** With twelve simulations on eight cores no ripple run finished in the bench's 30 minutes, so the row got no figure. The ripple and model benches now have 90 minutes.
 - **First-stage headroom at ff_hot on the extraction (open).** The loops bench of the partial sign-off run gave 49.1 mV over VDSsat on the first stage's PMOS cascodes at ff_hot, against 50 mV, on the extracted amplifier with the new trim path (62.5 to 69.6 mV at the other corners). The schematic gave 51 mV there before; the cascode bias now also feeds the trim path's cascodes, and the extraction's wiring adds to the first-stage nodes. Not yet mended (listed).
 - **Rows without a figure in the partial sign-off run.** At the production truncation tolerance of 5, 31 of 90 trims, 14 of 30 drift runs, three of four gain runs, two of four ripple runs, the convert run at ss_hot and the transfer run stopped on a too small timestep. Each failed its bench, as it must; the rows are listed.
+- **Guessed operating points slower than none (fixed).** The CI run of the previous submission did not finish within CI's two hours. Each whole-macro run took the state at the first time point of the run nearest in current as its operating point's guess, and that state sent Newton through failed dynamic and true gmin stepping, often into source stepping: in the clean-clone CI run of that submission a guessed conversion of the trim bench cost 33 s of ngspice CPU on average against 21 s without a guess (626 and 233 runs), and a guessed sign run 25 s against 13 s (55 s against 20 s at tt for the same words 0.3 mA away, hand run). Every run now finds its operating point from the deck alone. The trim bench at tt (no mismatch, hand runs) took 127 s of ngspice CPU for its seven conversions against 202 s with the guess, and 161 s in all with its four sign runs of about 8.5 s. The deck had stopped at its first time point to write the state and resumed; a first sign-off run without that stop and resume stopped 19 of its first 55 trims on a too small timestep, 8 of them within the first 20 ns. Run again with the stop and resume in place (hand runs of the failing decks), five of six of those early stops and two of three later ones passed, so the deck keeps it.

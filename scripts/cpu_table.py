@@ -10,7 +10,7 @@ import pathlib
 import re
 import sys
 
-CPU = re.compile(r"(\d+) ngspice runs \((\d+) retried\), ([\d.]+) s of ngspice CPU")
+CPU = re.compile(r"(\d+) ngspice runs, ([\d.]+) s of ngspice CPU")
 
 
 def run_seconds(folder):
@@ -21,7 +21,7 @@ def run_seconds(folder):
             continue
         found = CPU.findall(path.read_text(errors="replace"))
         if found:
-            return sum(float(seconds) for _, _, seconds in found), "CPU"
+            return sum(float(seconds) for _, seconds in found), "CPU"
         start = folder / f"{log}.cmd"
         if start.exists():
             return path.stat().st_mtime - start.stat().st_mtime, "wall"
