@@ -63,7 +63,7 @@ A trim takes 6 to 12 conversions. After a change of TRIM_OFS no code is read for
 Results
 -------
 
-The figures are from the clean-clone CI run of this design (``make test`` on commit 832a139), which runs ``signoff run`` on every configuration, with the amplifier extracted. A run that stopped on a too small timestep gives no figure, and rows not met are marked missed. On the full extraction, in hand runs of the loops deck, the amplifier's phase margin is 61.8, 61.2, 64.5 and 64.1 degrees at tt, ss_cold, ss_hot and ff_hot.
+The figures are from the clean-clone CI run of this design (``make test`` on commit 2d981df), which runs ``signoff run`` on every configuration, with the amplifier extracted. A run that stopped on a too small timestep gives no figure, and rows not met are marked missed. On the full extraction, in hand runs of the loops deck, the amplifier's phase margin is 61.8, 61.2, 64.5 and 64.1 degrees at tt, ss_cold, ss_hot and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -77,38 +77,38 @@ The figures are from the clean-clone CI run of this design (``make test`` on com
      - source
    * - offset after trim, 10 samples at 1.08, 1.2, 1.32 V
      - ≤ 200 µV
-     - 162.5 µV worst of 20 (8 stopped, 2 over 12 conversions)
-     - 207.8 µV (missed, sample 3 at 1.08 V) worst of 20 (10 stopped)
+     - 162.5 µV worst of 19 (10 stopped, 1 over 12 conversions)
+     - 219.6 µV (missed, samples 6 and 3 at 1.08 V) worst of 17 (13 stopped)
      - (ss_cold run)
-     - 112.5 µV worst of 21 (7 stopped, 2 over 12 conversions)
+     - 134.0 µV worst of 19 (9 stopped, 2 over 12 conversions)
      - CI run, extracted
    * - offset drift, 10 samples
      - ≤ 4 mV
-     - 0.4 mV worst of 3 (7 stopped)
-     - 1.4 mV worst of 5 (5 stopped)
+     - 0.4 mV worst of 4 (6 stopped)
+     - 1.4 mV worst of 7 (3 stopped)
      - (ss_cold run)
      - 0.8 mV worst of 4 (4 stopped, 2 over 12 conversions)
      - CI run, extracted
    * - gain error after trim
      - ≤ 0.5 %
-     - 0.27 %
+     - 0.28 %
      - stopped
-     - 0.47 %
-     - search over its 12 conversions
+     - stopped
+     - trim over its 12 conversions
      - CI run, extracted
    * - conversion, untrimmed
      - ≤ 8 LSB
-     - 6
-     - 5
-     - 5
      - stopped
+     - stopped
+     - 5
+     - 5
      - CI run, extracted
    * - strobe period
      - 199 to 201 ns
-     - 200
-     - 200
-     - 200
      - stopped
+     - stopped
+     - 200
+     - 200
      - CI run, extracted
    * - transfer after trim
      - ≤ 1 LSB
@@ -121,7 +121,7 @@ The figures are from the clean-clone CI run of this design (``make test`` on com
      - ≤ 1 LSB rms
      - stopped
      - stopped
-     - stopped
+     - no transition above code 511 at offset word +127 (bench fault, listed)
      - trim over its 12 conversions
      - CI run, extracted
    * - rail step

@@ -160,7 +160,7 @@ The plan was reviewed before design by reviewers who had no part in it and read 
    * - R27
      - CI took 84 to 96 minutes; a conversion cost about 20 s, and 9 runs of a sign-off stopped on a too small timestep.
      - blocks the CI check
-     - The macro simulates the amplifier's reduced extraction (fingers merged with ng kept, only all-supply devices dropped), held to the full extraction. Codes are read after the last decision, the offset figure takes 4 sign runs around the trim's prediction and a drift point one conversion. The stops come from a Newton iterate that reaches 1e6 V or more in the comparator's regeneration, where the kit's PSP103 junction current turns NaN, and ngspice retries from that iterate; no block change removes them. With the extracted amplifier the sign-off at XSPICE's own truncation tolerance would take about two and a half hours on 8 cores, over CI's two, so production runs at a truncation tolerance of 5 (about 40 % less CPU, about 2 % of conversions stopping against a few per thousand), held to the reference by the numerics row, and a stop fails its bench. The stops stay listed.
+     - The macro simulates the amplifier's reduced extraction (fingers merged with ng kept, only all-supply devices dropped), held to the full extraction. Codes are read after the last decision, the offset figure takes 4 sign runs around the trim's prediction and a drift point one conversion. The stops come from a Newton iterate that reaches 1e6 V or more in the comparator's regeneration, where the kit's PSP103 junction current turns NaN, and ngspice retries from that iterate; no block change removes them. With the extracted amplifier the sign-off at XSPICE's own truncation tolerance would take about two and a half hours on 8 cores, over CI's two, so production runs at a truncation tolerance of 5 (about 40 % less CPU, about 4 % of runs stopping in a sign-off run against fewer), held to the reference by the numerics row, and a stop fails its bench. The stops stay listed.
      - bench ``reduction``, row ``reduction_check``; ``make benchmark``; CPU by bench and CI time in the README
    * - R28
      - The pending text said the benches repeat runs that stopped; a run was repeated only when it had a guess.

@@ -119,9 +119,10 @@ Extracted amplifier and the third review
 - **Whole check over its time with the extracted amplifier (open).** A conversion on the reduced extraction costs 24.7 s of CPU at tt and 26.7 s at ss_cold (``make benchmark``), and with eight runs at once a trim with its offset figure took 218 to 549 s in the first sign-off run of this design, so the 90 trims alone take over an hour of the 8 cores. In that run 15 trims finished in the first 15 minutes, so the whole check would have taken about two and a half hours, over CI's two. The plan's budget of 13 s a conversion rests on a looser truncation tolerance, which the plan allows only once no run stops. The runs now use a truncation tolerance of 5 (about 40 % less CPU on the schematic, 11 to 12 s a conversion at tt against 19 s), so the check finishes, at the price of more runs that stop and fail their bench (about 2 % of conversions, against a few per thousand). Both the stops and the time stay listed.
 
 - **Bottom-plate hold drew charge out of the amplifier at turn-off (fixed).** The hold device that R25 added puts CBOT on VIN through the track. Its gate was an inverter of SAMPLEB, so it was still on when xm_on dragged CBOT down at turn-off and when xm_chg_n pulled CBOT to AVSS, and it drew charge out of VIN while the switch was still closed. The clean-clone sign-off run of the previous submission gave 1.10 mV of track error at ff_hot against 0.8 mV and 109 uV of sampling kick against 78 uV (0.36 mV and 23 uV before the hold). Its gate is now a NOR of SAMPLEN and SAMPLEB, so it turns off 3 ns before the switch opens and still turns on after SAMPLEB falls: 0.33 mV and 55 uV, with 1.52 V on the bootstrap oxide (track and bootstrap_stress benches, ff_hot, `signoff sim`, extracted amplifier). Tried first: the hold removed (0.34 mV, 62 uV, and the junction problem it mends comes back), 0.3 um wide (0.33 mV, 64 uV, 1.62 V on the oxide), xm_chg_n gated until the hold is off (0.74 mV, 88 uV), the same with a slower hold fall (1.3 to 2.2 mV), a faster hold fall (0.32 mV, 72 uV), and the gate driven from SAMPLEN alone (1.66 to 1.67 V on the oxide, over the 1.65 V limit).
-- **Offset after trim over the limit at ss_cold (open).** In the sign-off run of the previous amplifier, ss_cold at 1.08 V, sample 6 gave 219.6 uV against 200 uV (187.5 uV at sample 5). In the clean-clone CI run of this design, with the 7.6 kOhm nulling resistors, ss_cold at 1.08 V, sample 3 gave 207.8 uV and the other 19 at ss_cold 137.5 uV or below; in each run a fifth to a third of the trims stopped on a too small timestep, so the worst sample is not the same. The trim's searches know each transition within one word, so the residual can reach one word (100 uV) before the amplifier's own drift from 27 C to the corner. The gain-word vernier of the plan, which would halve that residual, is not built yet.
+- **Offset after trim over the limit at ss_cold (open).** In the sign-off run of the previous amplifier, ss_cold at 1.08 V, sample 6 gave 219.6 uV against 200 uV (187.5 uV at sample 5). In the clean-clone CI run of this design, with the 7.6 kOhm nulling resistors and operating points found without a guess, ss_cold at 1.08 V, samples 6 and 3 gave 219.6 and 207.8 uV and the other 15 at ss_cold 187.5 uV or below; in each run a fifth to two fifths of the trims stopped on a too small timestep, so the samples that give a figure are not the same. The trim's searches know each transition within one word, so the residual can reach one word (100 uV) before the amplifier's own drift from 27 C to the corner. The gain-word vernier of the plan, which would halve that residual, is not built yet.
 - **Production tolerance against the reference at ss_cold (open).** With the new hold gate the numerics row gives 0.11 to 0.25 code at five of ten currents at ss_cold against 0.1 (0.09 worst at tt), and the reduced extraction differs from the full one by 0.049 code against 0.02 there. The previous design met both. A suspect, not yet traced, is the transient that the hold now leaves on VIN 3 ns before the switch opens, which a truncation tolerance of 5 may integrate differently from the reference.
 - **Supply-ripple runs cut by time (fixed in the configuration).** With twelve simulations on eight cores no ripple run finished in the bench's 30 minutes, so the row got no figure. The ripple and model benches now have 90 minutes.
 - **First-stage headroom at ff_hot on the extraction (open).** The loops bench of the partial sign-off run gave 49.1 mV over VDSsat on the first stage's PMOS cascodes at ff_hot, against 50 mV, on the extracted amplifier with the new trim path (62.5 to 69.6 mV at the other corners). The schematic gave 51 mV there before; the cascode bias now also feeds the trim path's cascodes, and the extraction's wiring adds to the first-stage nodes. Not yet mended (listed).
 - **Rows without a figure in the partial sign-off run.** At the production truncation tolerance of 5, 31 of 90 trims, 14 of 30 drift runs, three of four gain runs, two of four ripple runs, the convert run at ss_hot and the transfer run stopped on a too small timestep. Each failed its bench, as it must; the rows are listed.
-- **Guessed operating points slower than none (fixed).** The CI run of the previous submission did not finish within CI's two hours. Each whole-macro run took the state at the first time point of the run nearest in current as its operating point's guess, and that state sent Newton through failed dynamic and true gmin stepping, often into source stepping: in the clean-clone CI run of that submission a guessed conversion of the trim bench cost 33 s of ngspice CPU on average against 21 s without a guess (626 and 233 runs), and a guessed sign run 25 s against 13 s (55 s against 20 s at tt for the same words 0.3 mA away, hand run). Every run now finds its operating point from the deck alone. The trim bench at tt (no mismatch, hand runs) took 127 s of ngspice CPU for its seven conversions against 202 s with the guess, and 161 s in all with its four sign runs of about 8.5 s. The deck had stopped at its first time point to write the state and resumed; a first sign-off run without that stop and resume stopped 19 of its first 55 trims on a too small timestep, 8 of them within the first 20 ns. Run again with the stop and resume in place (hand runs of the failing decks), five of six of those early stops and two of three later ones passed, so the deck keeps it.
+- **Guessed operating points slower than none (fixed).** The CI run of the previous submission did not finish within CI's two hours. Each whole-macro run took the state at the first time point of the run nearest in current as its operating point's guess, and that state sent Newton through failed dynamic and true gmin stepping, often into source stepping: in the clean-clone CI run of that submission a guessed conversion of the trim bench cost 33 s of ngspice CPU on average against 21 s without a guess (626 and 233 runs), and a guessed sign run 25 s against 13 s (55 s against 20 s at tt for the same words 0.3 mA away, hand run). Every run now finds its operating point from the deck alone. The trim bench at tt (no mismatch, hand runs) took 127 s of ngspice CPU for its seven conversions against 202 s with the guess, and 161 s in all with its four sign runs of about 8.5 s. The deck had stopped at its first time point to write the state and resumed; a first sign-off run without that stop and resume stopped 19 of its first 55 trims on a too small timestep, 8 of them within the first 20 ns. Run again with the stop and resume in place (hand runs of the failing decks), five of six of those early stops and two of three later ones passed, so the deck keeps it. In the clean-clone CI run of this design the whole check took 87 minutes on eight cores, against 131 and 148 minutes in the two runs before it, and a trim with its offset figure 121 to 243 s of ngspice CPU; 32 of the 90 trims stopped on a too small timestep, against 25 in the run with the guess (listed).
+- **Ripple bench's offset word +127 point above the range (open).** The ripple bench searches the transition above the code at 851 mA at offset words +127 and -127. At ss_hot in the clean-clone CI run of this design the code there at +127 was already 511, the top of the range: the trim step is about 135 uV at the shunt at that corner, so the 120 words above the trimmed word 7 lift the code by about 81 rather than 60 (hand runs of the run's netlist: code 432 at word 7 and 511 at +127 at 851.375 mA, 437 at +127 at 700 mA), and the search found no transition. The +127 point needs an input where that word leaves the code inside the range, such as 150 mA; not yet moved (listed under the supply-ripple row).

@@ -10,7 +10,7 @@ import pathlib
 import re
 import sys
 
-CPU = re.compile(r"(\d+) ngspice runs, ([\d.]+) s of ngspice CPU")
+CPU = re.compile(r"(\d+) (?:ngspice )?runs, ([\d.]+) s of ngspice CPU")
 
 
 def run_seconds(folder):

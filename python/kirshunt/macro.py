@@ -32,7 +32,7 @@ MAGNITUDE = [f"mag{bit}" for bit in range(7, -1, -1)]
 # Production settings, held to a tight reference by the numerics bench. A truncation tolerance of 5
 # (XSPICE lowers it to 1 when logic is present) costs about 40 % less CPU than XSPICE's own, which
 # the sign-off needs to finish in time with the extracted amplifier. Some runs stop on a too small
-# timestep at either setting (about 2 % of conversions at 5, a few per thousand at XSPICE's own);
+# timestep at either setting (about 4 % of runs at 5 in a sign-off run, fewer at XSPICE's own);
 # a stop fails its bench and is never repeated. An override of 3 made the co-simulated logic
 # report time reversals. The reference keeps the default current and charge tolerances: at
 # 1e-15 A and 1e-17 C it stopped on a too small timestep itself.

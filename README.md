@@ -23,17 +23,17 @@ The front end moves the shunt voltage down to a 0.6 V common mode with an active
 
 ## Results
 
-The figures come from the clean-clone CI run of this design (`make test` on commit 832a139, 131 minutes on eight cores), which runs `signoff run` on every configuration. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Model figures come from the real-number model. A run that stops on a too small timestep fails its bench and gives no figure. `signoff/pending` lists what is not met or not measured.
+The figures come from the clean-clone CI run of this design (`make test` on commit 2d981df, 87 minutes on eight cores), which runs `signoff run` on every configuration. The corners are tt (1.2 V, 27 °C, rail 3.3 V), ss_cold (1.08 V, -40 °C, 3.0 V), ss_hot (1.08 V, 85 °C, 3.0 V) and ff_hot (1.32 V, 85 °C, 3.6 V). The amplifier is drawn, and every row simulates its reduced extraction; the divider, common-mode amplifier, gain network, DAC and comparator are schematics with estimated wire loads. Model figures come from the real-number model. A run that stops on a too small timestep fails its bench and gives no figure. `signoff/pending` lists what is not met or not measured.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| offset after trim, 10 samples at 1.08, 1.2, 1.32 V | ≤ 200 µV | 162.5 µV worst of 20 (8 stopped, 2 over 12 conversions) | 207.8 µV (missed, sample 3 at 1.08 V) worst of 20 (10 stopped) | (ss_cold run) | 112.5 µV worst of 21 (7 stopped, 2 over 12 conversions) | CI run, extracted |
-| offset drift, 10 samples | ≤ 4 mV | 0.4 mV worst of 3 (7 stopped) | 1.4 mV worst of 5 (5 stopped) | (ss_cold run) | 0.8 mV worst of 4 (4 stopped, 2 over 12 conversions) | CI run, extracted |
-| gain error after trim | ≤ 0.5 % | 0.27 % | stopped | 0.47 % | search over its 12 conversions | CI run, extracted |
-| conversion, untrimmed | ≤ 8 LSB | 6 | 5 | 5 | stopped | CI run, extracted |
-| strobe period | 199 to 201 ns | 200 | 200 | 200 | stopped | CI run, extracted |
+| offset after trim, 10 samples at 1.08, 1.2, 1.32 V | ≤ 200 µV | 162.5 µV worst of 19 (10 stopped, 1 over 12 conversions) | 219.6 µV (missed, samples 6 and 3 at 1.08 V) worst of 17 (13 stopped) | (ss_cold run) | 134.0 µV worst of 19 (9 stopped, 2 over 12 conversions) | CI run, extracted |
+| offset drift, 10 samples | ≤ 4 mV | 0.4 mV worst of 4 (6 stopped) | 1.4 mV worst of 7 (3 stopped) | (ss_cold run) | 0.8 mV worst of 4 (4 stopped, 2 over 12 conversions) | CI run, extracted |
+| gain error after trim | ≤ 0.5 % | 0.28 % | stopped | stopped | trim over its 12 conversions | CI run, extracted |
+| conversion, untrimmed | ≤ 8 LSB | stopped | stopped | 5 | 5 | CI run, extracted |
+| strobe period | 199 to 201 ns | stopped | stopped | 200 | 200 | CI run, extracted |
 | transfer after trim | ≤ 1 LSB | 1 |  |  |  | CI run, extracted |
-| supply ripple | ≤ 1 LSB rms | stopped | stopped | stopped | trim over its 12 conversions | CI run, extracted |
+| supply ripple | ≤ 1 LSB rms | stopped | stopped | no transition above code 511 at offset word +127 (bench fault, listed) | trim over its 12 conversions | CI run, extracted |
 | rail step | ≤ 1 LSB | 0 | stopped | 0 | stopped | CI run, extracted |
 | power | ≤ 3.2 mW | 1.32 |  |  |  | CI run, extracted |
 | noise, estimate from .noise | ≤ 300 µV rms | 134 | 110 | 139 | 158 | CI run, extracted |
@@ -94,38 +94,38 @@ These are at XSPICE's own truncation tolerance, before the bootstrap hold and th
 
 ## Simulation cost
 
-The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a conversion costs about twice that, because the extracted amplifier costs about 1.3 times the schematic. The table is made by `scripts/cpu_table.py` from the folders of the CI run named under Results (ngspice CPU where a bench prints it, wall time otherwise and where a run stopped before printing it). The whole run took 131 minutes on eight cores.
+The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a trim with its offset figure costs 121 to 243 s of ngspice CPU (170 s on average), because the extracted amplifier costs about 1.3 times the schematic. Every whole-macro run finds its operating point without a guess, which costs less than one taken from an earlier run's state (Design failures). The whole check took 87 minutes on eight cores. The table is made by `scripts/cpu_table.py` from the folders of the CI run named under Results (ngspice CPU where a bench prints it, the numerics bench's reference included; wall time otherwise and where a run stopped before printing it).
 
 | bench | runs | s each | s in all | measured as |
 |---|---|---|---|---|
-| trim | 90 | 311 | 28001 | CPU/wall |
-| drift | 30 | 319 | 9560 | CPU/wall |
-| model | 4 | 698 | 2792 | CPU |
-| startup_hazards | 4 | 648 | 2593 | wall |
-| gain | 4 | 550 | 2200 | CPU/wall |
-| track | 4 | 520 | 2082 | wall |
-| ripple | 4 | 336 | 1346 | wall |
-| loops | 4 | 292 | 1169 | wall |
-| trimdac | 10 | 82 | 822 | wall |
-| startup | 4 | 196 | 786 | wall |
-| backend_ripple | 4 | 189 | 758 | wall |
-| convert | 4 | 182 | 727 | CPU/wall |
-| first_valid | 6 | 118 | 709 | wall |
-| steady | 4 | 152 | 607 | CPU/wall |
-| railstep | 4 | 151 | 603 | CPU/wall |
-| transfer | 1 | 544 | 544 | CPU |
-| power | 1 | 476 | 476 | wall |
-| numerics | 20 | 19 | 373 | CPU |
-| reduction | 2 | 75 | 150 | CPU |
-| flow | 1 | 141 | 141 | wall |
-| trim_settling | 4 | 23 | 91 | wall |
-| bootstrap_stress | 1 | 88 | 88 | wall |
-| noise | 4 | 10 | 40 | wall |
-| logic | 1 | 5 | 5 | wall |
-| dac_match | 10 | 0 | 4 | wall |
-| divider_match | 10 | 0 | 2 | wall |
+| trim | 90 | 146 | 13098 | CPU/wall |
+| numerics | 20 | 268 | 5367 | CPU |
+| drift | 30 | 164 | 4922 | CPU/wall |
+| startup_hazards | 4 | 623 | 2492 | wall |
+| model | 4 | 579 | 2316 | CPU |
+| track | 4 | 513 | 2053 | wall |
+| ripple | 4 | 434 | 1735 | wall |
+| gain | 4 | 249 | 994 | CPU/wall |
+| trimdac | 10 | 97 | 971 | wall |
+| loops | 4 | 229 | 916 | wall |
+| backend_ripple | 4 | 221 | 882 | wall |
+| first_valid | 6 | 129 | 776 | wall |
+| startup | 4 | 166 | 664 | wall |
+| railstep | 4 | 121 | 485 | CPU/wall |
+| steady | 4 | 111 | 445 | CPU/wall |
+| convert | 4 | 101 | 402 | CPU/wall |
+| power | 1 | 397 | 397 | wall |
+| transfer | 1 | 370 | 370 | CPU |
+| reduction | 2 | 86 | 172 | CPU |
+| flow | 1 | 148 | 148 | wall |
+| trim_settling | 4 | 27 | 108 | wall |
+| bootstrap_stress | 1 | 96 | 96 | wall |
+| noise | 4 | 6 | 23 | wall |
+| logic | 1 | 6 | 6 | wall |
+| dac_match | 10 | 0 | 5 | wall |
+| divider_match | 10 | 0 | 3 | wall |
 | switches | 4 | 0 | 1 | wall |
-| all | 239 | | 56670 | |
+| all | 239 | | 39848 | |
 
 ## Conversion
 
