@@ -124,5 +124,5 @@ Extracted amplifier and the third review
 - **Supply-ripple runs cut by time (fixed in the configuration).** With twelve simulations on eight cores no ripple run finished in the bench's 30 minutes, so the row got no figure. The ripple and model benches now have 90 minutes.
 - **First-stage headroom at ff_hot on the extraction (open).** The loops bench of the partial sign-off run gave 49.1 mV over VDSsat on the first stage's PMOS cascodes at ff_hot, against 50 mV, on the extracted amplifier with the new trim path (62.5 to 69.6 mV at the other corners). The schematic gave 51 mV there before; the cascode bias now also feeds the trim path's cascodes, and the extraction's wiring adds to the first-stage nodes. Not yet mended (listed).
 - **Rows without a figure in the partial sign-off run.** At the production truncation tolerance of 5, 31 of 90 trims, 14 of 30 drift runs, three of four gain runs, two of four ripple runs, the convert run at ss_hot and the transfer run stopped on a too small timestep. Each failed its bench, as it must; the rows are listed.
-- **Guessed operating points slower than none (fixed).** The CI run of the previous submission did not finish within CI's two hours. Each whole-macro run took the state at the first time point of the run nearest in current as its operating point's guess, and that state sent Newton through failed dynamic and true gmin stepping, often into source stepping: in the clean-clone CI run of that submission a guessed conversion of the trim bench cost 33 s of ngspice CPU on average against 21 s without a guess (626 and 233 runs), and a guessed sign run 25 s against 13 s (55 s against 20 s at tt for the same words 0.3 mA away, hand run). Every run now finds its operating point from the deck alone. The trim bench at tt (no mismatch, hand runs) took 127 s of ngspice CPU for its seven conversions against 202 s with the guess, and 161 s in all with its four sign runs of about 8.5 s. The deck had stopped at its first time point to write the state and resumed; a first sign-off run without that stop and resume stopped 19 of its first 55 trims on a too small timestep, 8 of them within the first 20 ns. Run again with the stop and resume in place (hand runs of the failing decks), five of six of those early stops and two of three later ones passed, so the deck keeps it. In the clean-clone CI run of this design the whole check took 87 minutes on eight cores, against 131 and 148 minutes in the two runs before it, and a trim with its offset figure 121 to 243 s of ngspice CPU; 32 of the 90 trims stopped on a too small timestep, against 25 in the run with the guess (listed).
-- **Ripple bench's offset word +127 point above the range (open).** The ripple bench searches the transition above the code at 851 mA at offset words +127 and -127. At ss_hot in the clean-clone CI run of this design the code there at +127 was already 511, the top of the range: the trim step is about 135 uV at the shunt at that corner, so the 120 words above the trimmed word 7 lift the code by about 81 rather than 60 (hand runs of the run's netlist: code 432 at word 7 and 511 at +127 at 851.375 mA, 437 at +127 at 700 mA), and the search found no transition. The +127 point needs an input where that word leaves the code inside the range, such as 150 mA; not yet moved (listed under the supply-ripple row).
+- **Guessed operating points slower than none (fixed).** The CI run of the previous submission did not finish within CI's two hours. Each whole-macro run took the state at the first time point of the run nearest in current as its operating point's guess, and that state sent Newton through failed dynamic and true gmin stepping, often into source stepping: in the clean-clone CI run of that submission a guessed conversion of the trim bench cost 33 s of ngspice CPU on average against 21 s without a guess (626 and 233 runs), and a guessed sign run 25 s against 13 s (55 s against 20 s at tt for the same words 0.3 mA away, hand run, reduced extraction). Every run now finds its operating point from the deck alone. The trim bench at tt (no mismatch, hand runs, reduced extraction) took 127 s of ngspice CPU for its seven conversions against 202 s with the guess, and 161 s in all with its four sign runs of about 8.5 s. The deck had stopped at its first time point to write the state and resumed; a first clean-clone sign-off run without that stop and resume (stopped after 55 trims, extracted amplifier) stopped 19 of its first 55 trims on a too small timestep, 8 of them within the first 20 ns. Run again with the stop and resume in place (hand runs of the failing decks), five of six of those early stops and two of three later ones passed, so the deck keeps it. In the clean-clone CI run of this design the whole check took 87 minutes on eight cores, against 131 and 148 minutes in the two runs before it, and a trim with its offset figure 121 to 243 s of ngspice CPU; 32 of the 90 trims stopped on a too small timestep, against 25 in the run with the guess (listed).
+- **Ripple bench's offset word +127 point above the range (open).** The ripple bench searches the transition above the code at 851 mA at offset words +127 and -127. At ss_hot in the clean-clone CI run of this design the code there at +127 was already 511, the top of the range: the trim step is about 135 uV at the shunt at that corner, so the 120 words above the trimmed word 7 lift the code by about 81 rather than 60 (hand runs of the run's netlist, reduced extraction: code 432 at word 7 and 511 at +127 at 851.375 mA, 437 at +127 at 700 mA), and the search found no transition. The +127 point needs an input where that word leaves the code inside the range, such as 150 mA; not yet moved (listed under the supply-ripple row).

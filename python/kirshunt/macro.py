@@ -141,7 +141,6 @@ class Macro:
         (self.folder / "cells.sp").write_text(cells)
         (self.folder / "top.sp").write_text(kit_cells(top) + "\n" + top)
         self.vdd = float(re.findall(r"(?m)^\.param vdd=(\S+)", header)[-1])
-        self.vrail = float(re.findall(r"(?m)^\.param vrail=(\S+)", header)[-1])
 
     def parameter(self, name):
         """A parameter that the sign-off run sets for this run (its 'at' table), or None outside sign-off."""

@@ -94,7 +94,7 @@ These are at XSPICE's own truncation tolerance, before the bootstrap hold and th
 
 ## Simulation cost
 
-The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a trim with its offset figure costs 121 to 243 s of ngspice CPU (170 s on average), because the extracted amplifier costs about 1.3 times the schematic. Every whole-macro run finds its operating point without a guess, which costs less than one taken from an earlier run's state (Design failures). The whole check took 87 minutes on eight cores. The table is made by `scripts/cpu_table.py` from the folders of the CI run named under Results (ngspice CPU where a bench prints it, the numerics bench's reference included; wall time otherwise and where a run stopped before printing it).
+The plan's budget (its section on the simulation budget) counts 13 s a conversion and 110 s a trim with its offset figure, for about 41 minutes of the whole check on 8 cores. On this design a trim with its offset figure costs 121 to 243 s of ngspice CPU (170 s on average; the CI run named under Results, extracted amplifier), because the extracted amplifier costs about 1.3 times the schematic. Every whole-macro run finds its operating point without a guess, which costs less than one taken from an earlier run's state (Design failures). The whole check took 87 minutes on eight cores in that run. The table is made by `scripts/cpu_table.py` from the folders of the CI run named under Results (ngspice CPU where a bench prints it, the numerics bench's reference included; wall time otherwise and where a run stopped before printing it).
 
 | bench | runs | s each | s in all | measured as |
 |---|---|---|---|---|
